@@ -1,0 +1,53 @@
+# lulsar build
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/lulsar_sar_cosim.so
+SAR_RTL   := rtl/lulsar_sar_cosim.sv rtl/lulsar_sar.sv
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL_RUN := build/signoff/lulsar.sim.adc_dc/spec/adc_dc/tt_1p20_27
+
+.PHONY: all cosim cdac check-cdac pytest signoff test codes clean
+
+all: cosim check-cdac
+
+cosim: $(COSIM_LIB)
+
+# Build the d_cosim library
+# vlnggen only takes its output name from a .v source, so with SystemVerilog
+# it writes a bare ".so" that is renamed here. It also exits 0 when Verilator
+# fails, so the rename doubles as the check that a library was built.
+$(COSIM_LIB): $(SAR_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module lulsar_sar_cosim $(abspath $(SAR_RTL)) </dev/null
+	mv $(COSIM_DIR)/.so $@
+
+# Regenerate the capacitor array
+cdac:
+	python3 scripts/gen_cdac.py -o spice/lulsar_cdac.sp
+
+# Check the committed array against its generator
+check-cdac:
+	python3 scripts/gen_cdac.py | diff -u spice/lulsar_cdac.sp - && echo "spice/lulsar_cdac.sp matches its generator"
+
+pytest: cosim
+	python3 -m pytest -q tests
+
+# Run every sign-off configuration whole
+signoff: cosim check-cdac
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Convert the 16 DC inputs at typical and print the codes
+codes: cosim
+	signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27
+	SIGNOFF_DIR=$(TYPICAL_RUN) SIGNOFF_VDD=1.2 python3 -m lulsar.dcfit
+
+clean:
+	rm -rf build

@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+"""Comparator trim bench."""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from lulsar import trim  # noqa: E402
+from lulsar.ngspice import NgspiceError, Session  # noqa: E402
+
+OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+DECK_NAME = "comp_trim.sp"
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+TRIM_CM = 0.5
+SUPPLIES = [1.08, 1.2, 1.32]
+TEMPERATURES = [-10.0, 27.0, 70.0]
+COMMON_MODES = [0.5, 0.25, 0.1, 0.0]
+STEP_WORDS = (-32, 31)
+
+RESOLUTION_MV = 0.05
+RAW_BRACKET_MV = 6.4
+NEAR_BRACKET_MV = 0.2
+CM_BRACKET_MV = 0.4
+FAR_BRACKET_MV = 0.8
+STEP_BRACKET_MV = 2.0
+NOMINAL_STEP_MV = 0.42
+
+# ngspice is noiseless in transient, so one vote decides each trial word.
+# Silicon uses trim.SILICON_VOTES against the comparator's noise.
+BENCH_VOTES = 1
+
+CLOCK_PERIOD_NS = 1e3 / 1.2
+CLOCK_EDGE_NS = 2.0
+FALL_NS = 5.0
+READ_NS = 120.0
+
+# Tighten reltol: the header's 1e-4 leaves up to 0.6 mV of numerical error
+# in the offset at 0 V common mode, 2e-5 is within 0.03 mV of 3e-6.
+RELTOL = 2e-5
+TMAX_NS = 20.0
+
+THERMOMETER_VGS = 0.4
+
+# Load each input with the array's 4608 um2 of MIM as 8 units of 24 x 24 um
+# and its top-plate wiring estimate. The 1026 unit instances of lulsar_cdac
+# cost 40% more CPU and give the same offsets to 0.05 mV (--full-array).
+LOAD_UNITS = 8
+LOAD_UNIT_UM = 24
+
+DECK = """\
+* comparator trim decisions
+.include {header}
+.include {netlist}
+
+* supplies
+Vsupply vdd_source 0 dc {vdd}
+Rsupply vdd_source vdd 1
+Vlogic vdd_logic 0 dc {vdd}
+Vreference vref_source 0 dc {vref}
+Rreference vref_source vref 100
+
+* inputs on the DAC top-plate capacitance
+Vinp inp_source 0 dc {cm}
+Rinp inp_source inp 500
+Vinn inn_source 0 dc {cm}
+Rinn inn_source inn 500
+{dac_load}
+
+* clock, high (reset) until the first evaluation
+Vclock clk_source 0 pulse({clock})
+Rclock clk_source clk 500
+
+* static trim pins
+{trim_sources}
+
+Xdut vdd 0 inp inn clk outp outn t5 t4 t3 t2 t1 t0 lulsar_comparator
+
+* logic boundary load
+Xloadp bufp outp vdd_logic 0 sg13g2_buf_1
+Xloadn bufn outn vdd_logic 0 sg13g2_buf_1
+.include {stdcells}
+
+* thermometer, to confirm each temperature change
+Vthermometer thermometer 0 dc {thermometer}
+Xthermometer thermometer thermometer 0 0 sg13_lv_nmos w=1u l=1u
+
+.ic v(outp)=0
+.save v(outp) v(outn) i(vthermometer)
+.end
+"""
+
+
+def clock_pulse(vdd, unit="n"):
+    low = CLOCK_PERIOD_NS / 2 - CLOCK_EDGE_NS
+    return " ".join([f"{vdd:.4f}", "0"] + [
+        f"{value:.3f}{unit}" for value in
+        (FALL_NS, CLOCK_EDGE_NS, CLOCK_EDGE_NS, low, CLOCK_PERIOD_NS)])
+
+
+def trim_levels(word, vdd):
+    """Return {pin: volts} for the trim pins T5..T0."""
+    pins = range(trim.BITS - 1, -1, -1)
+    return {pin: vdd * bit for pin, bit in zip(pins, trim.word_to_bits(word))}
+
+
+def dac_load(full_array):
+    """Return the top-plate load of both inputs."""
+    if full_array:
+        return "\n".join(
+            f"Xdac{side} in{side} " + " ".join(["vref"] * 10) + " lulsar_cdac"
+            for side in "pn")
+    lines = []
+    for side in "pn":
+        for unit in range(LOAD_UNITS):
+            lines.append(f"Xload{side}{unit} in{side} vref cap_cmim "
+                         f"w={LOAD_UNIT_UM}u l={LOAD_UNIT_UM}u")
+        lines.append(f"Xwire{side} in{side} 0 cparasitic c=30f")
+    return "\n".join(lines)
+
+
+def write_run_files(run_dir, header, netlist, pdk_root, full_array=False):
+    osdi = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi")
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as init:
+        init.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        for model in OSDI_MODELS:
+            init.write(f"osdi {os.path.join(osdi, model)}\n")
+    stdcells = os.path.join(
+        pdk_root, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    sources = []
+    for pin, volts in trim_levels(0, TRIM_VDD).items():
+        sources.append(f"Vt{pin} t{pin}_source 0 dc {volts:.4f}")
+        sources.append(f"Rt{pin} t{pin}_source t{pin} 1k")
+    with open(os.path.join(run_dir, DECK_NAME), "w") as deck:
+        deck.write(DECK.format(
+            header=header, netlist=netlist, stdcells=stdcells,
+            vdd=TRIM_VDD, vref=1.0, cm=TRIM_CM, clock=clock_pulse(TRIM_VDD),
+            trim_sources="\n".join(sources), thermometer=THERMOMETER_VGS,
+            dac_load=dac_load(full_array)))
+
+
+def decision(out_p, out_n, vdd):
+    """Read a decision from the two outputs held after an evaluation."""
+    if out_p > 0.8 * vdd and out_n < 0.2 * vdd:
+        return True
+    if out_n > 0.8 * vdd and out_p < 0.2 * vdd:
+        return False
+    raise NgspiceError(
+        f"no clean decision: OUTP {out_p:.3f} V, OUTN {out_n:.3f} V "
+        f"at VDD {vdd} V")
+
+
+class ComparatorBench:
+    """One ngspice session that makes single comparator decisions.
+
+    Each decision is a short transient from the reset operating point: the
+    clock falls once and the outputs are read after the evaluation. Sources
+    are altered between transients only, never while one runs.
+    """
+
+    def __init__(self, run_dir):
+        self.session = Session(DECK_NAME, run_dir,
+                               os.path.join(run_dir, "ngspice.log"))
+        # Go straight to gmin stepping: the first Newton attempt on the
+        # reset state fails after 100 iterations at every corner.
+        self.session.command("option noinit", "option noopiter",
+                             "set num_threads=1", f"option reltol={RELTOL}")
+        self.temp = None
+        self.vdd = None
+        self.word = None
+        self.decisions = 0
+        self.retries = 0
+        self.thermometer = {}
+
+    def close(self):
+        return self.session.close()
+
+    def configure(self, temp=None, vdd=None, word=None):
+        lines = []
+        if temp is not None and temp != self.temp:
+            lines.append(f"option temp={temp}")
+            self.temp = temp
+        if vdd is not None and vdd != self.vdd:
+            lines += [f"alter vsupply dc = {vdd:.4f}",
+                      f"alter vlogic dc = {vdd:.4f}",
+                      f"alter @vclock[pulse] = [ {clock_pulse(vdd, 'e-9')} ]"]
+            self.vdd = vdd
+            self.word = None
+        if word is not None and word != self.word:
+            for pin, volts in trim_levels(word, self.vdd).items():
+                lines.append(f"alter vt{pin} dc = {volts:.4f}")
+            self.word = word
+        if lines:
+            self.session.command(*lines)
+
+    def decide(self, cm, diff):
+        """Return True when OUTP goes high for v(INP)-v(INN) = diff volts."""
+        if None in (self.temp, self.vdd, self.word):
+            raise NgspiceError("temperature, supply and word must be set first")
+        self.session.command(f"alter vinp dc = {cm + diff / 2:.9f}",
+                             f"alter vinn dc = {cm - diff / 2:.9f}")
+        try:
+            values = self.evaluate()
+        except NgspiceError as error:
+            # Retry once at a tighter tolerance: a few transients out of
+            # thousands stall on the supply node during regeneration, and
+            # any change of the step sequence clears them.
+            if "timestep too small" not in str(error).lower():
+                raise
+            say(f"transient stalled, retrying at reltol {RELTOL / 2:g}")
+            self.session.command(f"option reltol={RELTOL / 2}")
+            try:
+                values = self.evaluate()
+            finally:
+                self.session.command(f"option reltol={RELTOL}")
+            self.retries += 1
+        if abs(values["end_ns"] - READ_NS) > 1.0:
+            raise NgspiceError(f"transient ended at {values['end_ns']} ns")
+        self.check_thermometer(values["thermometer_a"])
+        self.decisions += 1
+        return decision(values["out_p"], values["out_n"], self.vdd)
+
+    def evaluate(self):
+        self.session.command(
+            "destroy all",
+            f"tran 1n {READ_NS}e-9 0 {TMAX_NS}e-9",
+            "let out_p = v(outp)[length(v(outp)) - 1]",
+            "let out_n = v(outn)[length(v(outn)) - 1]",
+            "let end_ns = time[length(time) - 1] * 1e9",
+            "let thermometer_a = -i(vthermometer)[0]")
+        return self.session.scalars("out_p", "out_n", "end_ns",
+                                    "thermometer_a")
+
+    def check_thermometer(self, current):
+        known = self.thermometer.setdefault(self.temp, current)
+        if abs(known - current) > 1e-3 * abs(known):
+            raise NgspiceError(
+                f"thermometer moved at {self.temp} C: {known} then {current} A")
+        ordered = [self.thermometer[t] for t in sorted(self.thermometer)]
+        if any(b <= a for a, b in zip(ordered, ordered[1:])):
+            raise NgspiceError(
+                f"temperature change did not take effect: {self.thermometer}")
+
+
+def say(text):
+    print(f"  {text}", flush=True)
+
+
+def measure_offset(bench, cm, guess_mv, bracket_mv):
+    """Bisect the differential input at which the decision flips, in mV."""
+    return trim.find_threshold(
+        lambda mv: bench.decide(cm, mv * 1e-3),
+        guess_mv - bracket_mv, guess_mv + bracket_mv, RESOLUTION_MV,
+        report=say)
+
+
+def run(raw_only, full_array):
+    run_dir = os.environ["SIGNOFF_DIR"]
+    write_run_files(run_dir, os.environ["SIGNOFF_HEADER"],
+                    os.environ["SIGNOFF_NETLIST"],
+                    os.environ.get("PDK_ROOT", "/opt/pdk"), full_array)
+    print(f"comp_trim at {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          f"seed {os.environ.get('SIGNOFF_SEED', '?')}", flush=True)
+    bench = ComparatorBench(run_dir)
+    try:
+        # Measure the untrimmed offset
+        print("untrimmed offset, word 0, 27 C, 1.2 V", flush=True)
+        bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=0)
+        raw = measure_offset(bench, TRIM_CM, 0.0, RAW_BRACKET_MV)
+        print(f"raw_offset_mv = {raw:.4f}", flush=True)
+        if raw_only:
+            return
+
+        # Search the word with the inputs shorted
+        print("trim search, inputs shorted at 0.5 V", flush=True)
+
+        def decide_word(word):
+            bench.configure(word=word)
+            return bench.decide(TRIM_CM, 0.0)
+
+        word = trim.trim_search(decide_word, votes=BENCH_VOTES, report=say)
+        print(f"trim_word = {word}", flush=True)
+
+        # Hold the word over supply and temperature
+        residuals = {}
+        guess = 0.0
+        for temp in TEMPERATURES:
+            bracket = FAR_BRACKET_MV
+            for vdd in SUPPLIES:
+                print(f"residual at {vdd} V, {temp:g} C", flush=True)
+                bench.configure(temp=temp, vdd=vdd, word=word)
+                guess = measure_offset(bench, TRIM_CM, guess, bracket)
+                residuals[(temp, vdd)] = guess
+                print(f"residual_offset_mv = {guess:.4f}", flush=True)
+                bracket = NEAR_BRACKET_MV
+
+        # Hold the word over common mode, where 0.5 V is the residual above
+        bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=word)
+        guess = residuals[(TRIM_TEMP, TRIM_VDD)]
+        for cm in COMMON_MODES:
+            if cm != TRIM_CM:
+                print(f"trimmed offset at {cm} V common mode", flush=True)
+                guess = measure_offset(bench, cm, guess, CM_BRACKET_MV)
+            print(f"trimmed_offset_cm_mv = {guess:.4f}", flush=True)
+
+        # Measure the step between the ends of the range
+        slope, bracket = NOMINAL_STEP_MV, STEP_BRACKET_MV
+        if abs(word) >= 4:
+            slope = (residuals[(TRIM_TEMP, TRIM_VDD)] - raw) / word
+            bracket = STEP_BRACKET_MV / 2
+        ends = {}
+        for end_word in STEP_WORDS:
+            print(f"offset at word {end_word:+d}", flush=True)
+            bench.configure(word=end_word)
+            ends[end_word] = measure_offset(bench, TRIM_CM,
+                                            raw + slope * end_word, bracket)
+        low, high = STEP_WORDS
+        step = (ends[high] - ends[low]) / (high - low)
+        print(f"range {ends[low]:+.3f} mV at word {low:+d} to "
+              f"{ends[high]:+.3f} mV at word {high:+d}", flush=True)
+        print(f"trim_step_mv = {step:.4f}", flush=True)
+    finally:
+        print(f"{bench.decisions} decisions, {bench.retries} retried",
+              flush=True)
+        code = bench.close()
+    if code != 0:
+        raise NgspiceError(f"ngspice exited with {code}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw-only", action="store_true",
+                        help="measure the untrimmed offset and stop")
+    parser.add_argument("--full-array", action="store_true",
+                        help="load the inputs with lulsar_cdac itself")
+    args = parser.parse_args()
+    try:
+        run(args.raw_only, args.full_array)
+    except (NgspiceError, trim.TrimError, KeyError, OSError) as error:
+        print(f"comp_trim failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

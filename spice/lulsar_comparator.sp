@@ -1,0 +1,93 @@
+* lulsar_comparator: PMOS-input latch with offset trim
+.subckt lulsar_comparator VDD VSS INP INN CLK OUTP OUTN T5 T4 T3 T2 T1 T0
+
+* clock buffer
+* small first stage, so that CLK sees about 1 fF
+XPC1 CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC1 CLKB CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* drives the tail gate, four reset switches and the clock wire in about 0.3 ns
+XPC2 CLKI CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNC2 CLKI CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* tail switch
+* long channel: 1.3 to 2.3 uA over the corners with the tail node at 0.3 V,
+* which keeps the pair near weak inversion and the worst decision near 49 ns
+XMT TAIL CLKI VDD VDD sg13_lv_pmos w=0.3u l=6u
+
+* input pair
+* W/L 34 for weak inversion at 0.5 uA a side; 4.2 um2 each for about 1.4 mV
+* offset sigma. The wells sit at VDD, not on TAIL: the body effect lifts the
+* tail node at 0 V common mode and leaves XP and XN room to integrate.
+XM1 XP INP TAIL VDD sg13_lv_pmos w=12u l=0.35u ng=4
+XM2 XN INN TAIL VDD sg13_lv_pmos w=12u l=0.35u ng=4
+
+* latch
+* PMOS wells on their sources for the lowest threshold above XP and XN
+XM3 LN LP XP XP sg13_lv_pmos w=1u l=0.3u
+XM4 LP LN XN XN sg13_lv_pmos w=1u l=0.3u
+* 0.3 um length for matching; wider would slow the worst decision
+XM5 LN LP VSS VSS sg13_lv_nmos w=1u l=0.3u
+XM6 LP LN VSS VSS sg13_lv_nmos w=1u l=0.3u
+
+* reset switches
+* minimum length, clears each node within 2 ns of the clock edge
+XR1 XP CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XR2 XN CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XR3 LP CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XR4 LN CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* trim bank on XN, bits T4..T0
+* A unit is one 0.15 x 0.21 um PMOS finger with its gate on the latch node
+* and drain and source on the trim pin: inverted (Cox) with the pin at VDD,
+* depleted with it at VSS. 0.21 um length sets about 0.4 mV a step.
+XB0 T0 XN T0 VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
+XB1 T1 XN T1 VDD sg13_lv_pmos w=0.3u l=0.21u ng=2
+XB2 T2 XN T2 VDD sg13_lv_pmos w=0.6u l=0.21u ng=4
+XB3 T3 XN T3 VDD sg13_lv_pmos w=1.2u l=0.21u ng=8
+XB4 T4 XN T4 VDD sg13_lv_pmos w=2.4u l=0.21u ng=16
+XBD VSS XN VSS VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
+
+* trim bank on XP, sign bit T5
+* The same six devices as on XN, all on T5, so that both nodes carry the same
+* 32 units at word 0 and the sign bit weighs exactly 32 units.
+XS0 T5 XP T5 VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
+XS1 T5 XP T5 VDD sg13_lv_pmos w=0.3u l=0.21u ng=2
+XS2 T5 XP T5 VDD sg13_lv_pmos w=0.6u l=0.21u ng=4
+XS3 T5 XP T5 VDD sg13_lv_pmos w=1.2u l=0.21u ng=8
+XS4 T5 XP T5 VDD sg13_lv_pmos w=2.4u l=0.21u ng=16
+XSD T5 XP T5 VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
+
+* latch buffers
+* Keep the SR latch off the latch nodes. Its input capacitance depends on the
+* state it holds, which gave up to 1 mV of decision-dependent offset.
+* minimum inverters, about 0.5 fF on each latch node
+XPB1 LPB LP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB1 LPB LP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB2 SET LPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB2 SET LPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB3 LNB LN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB3 LNB LN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB4 CLEAR LNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB4 CLEAR LNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* SR latch
+* NOR pair, holds while the latch resets with SET and CLEAR both low
+* half-size gates, each output drives one sg13g2 buffer input
+XPS1 SP1 CLEAR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS2 OUTP OUTN SP1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XNS1 OUTP CLEAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNS2 OUTP OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPS3 SP2 SET VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS4 OUTN OUTP SP2 VDD sg13_lv_pmos w=0.6u l=0.13u
+XNS3 OUTN SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNS4 OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* wire load estimates, until the cell is drawn
+XWIP INP VSS cparasitic c=2f
+XWIN INN VSS cparasitic c=2f
+XWXP XP VSS cparasitic c=1.5f
+XWXN XN VSS cparasitic c=1.5f
+XWLP LP VSS cparasitic c=1.5f
+XWLN LN VSS cparasitic c=1.5f
+XWCK CLKI VSS cparasitic c=3f
+.ends

@@ -1,0 +1,259 @@
+"""Trim search, offset bisection and the ngspice session."""
+
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+
+import pytest
+
+from lulsar import trim
+from lulsar.ngspice import NgspiceError, Session, check_output, parse_scalars
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                      "ihp-sg13g2/libs.tech/ngspice/models")
+
+
+def synthetic_part(raw_mv, step_mv, noise_mv=0.0, seed=0, swapped=False):
+    """A comparator whose offset at a word is raw + step * word.
+
+    With the inputs shorted OUTP goes high while the offset is below zero.
+    """
+    generator = random.Random(seed)
+
+    def decide(word):
+        offset = raw_mv + step_mv * word + generator.gauss(0.0, noise_mv)
+        high = offset < 0.0
+        return not high if swapped else high
+    return decide
+
+
+def best_floor_word(raw_mv, step_mv):
+    below = [w for w in range(trim.WORD_MIN, trim.WORD_MAX + 1)
+             if raw_mv + step_mv * w < 0.0]
+    return max(below)
+
+
+# word and bit conversion
+
+def test_word_bits_are_twos_complement():
+    assert trim.word_to_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert trim.word_to_bits(1) == [0, 0, 0, 0, 0, 1]
+    assert trim.word_to_bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert trim.word_to_bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert trim.word_to_bits(31) == [0, 1, 1, 1, 1, 1]
+    with pytest.raises(trim.TrimError):
+        trim.word_to_bits(32)
+
+
+# trim search
+
+@pytest.mark.parametrize("raw_mv, step_mv", [
+    (-4.6, 0.42), (4.6, 0.42), (-0.13, 0.37), (0.13, 0.37),
+    (7.9, 0.48), (-10.2, 0.35), (2.05, 0.5)])
+def test_search_lands_on_the_right_word(raw_mv, step_mv):
+    word = trim.trim_search(synthetic_part(raw_mv, step_mv), votes=1)
+    assert word == best_floor_word(raw_mv, step_mv)
+    residual = raw_mv + step_mv * word
+    assert -step_mv < residual < 0.0
+
+
+def test_search_reaches_both_ends():
+    assert trim.trim_search(synthetic_part(11.0, 0.35), votes=1) == -32
+    with pytest.raises(trim.TrimError, match="word 31"):
+        trim.trim_search(synthetic_part(-11.2, 0.35), votes=1)
+    with pytest.raises(trim.TrimError, match="word -32"):
+        trim.trim_search(synthetic_part(11.3, 0.35), votes=1)
+
+
+@pytest.mark.parametrize("raw_mv", [-4.6, 4.6, -0.9, 2.2])
+def test_swapped_decision_sign_is_caught(raw_mv):
+    trials = []
+    decide = synthetic_part(raw_mv, 0.42, swapped=True)
+
+    def recorded(word):
+        trials.append(word)
+        return decide(word)
+
+    with pytest.raises(trim.TrimError, match="swapped"):
+        trim.trim_search(recorded, votes=1)
+    # The search walked all the way to one end of the range.
+    assert trials[-1] in (trim.WORD_MIN, trim.WORD_MAX - 1, trim.WORD_MAX)
+
+
+def test_majority_of_63_votes_holds_half_a_step():
+    # 4.6 mV of correction at 0.4 mV a step leaves the two nearest words at
+    # -0.2 and +0.2 mV, so any decision error beyond the last bit shows.
+    step = 0.4
+    for seed in range(20):
+        part = synthetic_part(-4.6, step, noise_mv=0.35, seed=seed)
+        word = trim.trim_search(part, votes=63)
+        assert abs(-4.6 + step * word) <= step / 2 + 1e-9, (seed, word)
+
+
+def test_single_vote_can_fail_under_noise():
+    # This is why silicon votes: 0.35 mV of noise against 0.4 mV steps sends
+    # a one-vote search off by a step or more on some parts.
+    step = 0.4
+    misses = 0
+    for seed in range(200):
+        part = synthetic_part(-4.6, step, noise_mv=0.35, seed=seed)
+        try:
+            word = trim.trim_search(part, votes=1)
+        except trim.TrimError:
+            misses += 1
+            continue
+        if abs(-4.6 + step * word) > step / 2 + 1e-9:
+            misses += 1
+    print(f"one vote missed half a step on {misses} of 200 parts")
+    assert misses > 0
+
+
+def test_majority_counts_votes():
+    answers = iter([True, False, True, False, False])
+    assert trim.majority(lambda: next(answers), 5) is False
+    answers = iter([False, True, True])
+    assert trim.majority(lambda: next(answers), 3) is True
+    with pytest.raises(trim.TrimError):
+        trim.majority(lambda: True, 4)
+
+
+# offset bisection
+
+@pytest.mark.parametrize("threshold, guess, bracket", [
+    (1.234, 0.0, 6.4), (-3.71, 0.0, 6.4), (0.031, 0.0, 0.2),
+    (-0.44, -0.3, 0.2), (9.8, 0.0, 6.4), (-12.6, -13.0, 2.0)])
+def test_bisection_finds_a_known_threshold(threshold, guess, bracket):
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > threshold
+
+    found = trim.find_threshold(decide, guess - bracket, guess + bracket, 0.05)
+    assert abs(found - threshold) <= 0.025 + 1e-9
+    steps = math.ceil(math.log2(2 * bracket / 0.05))
+    if abs(threshold - guess) < bracket:
+        assert len(calls) <= steps + 2
+    else:
+        assert len(calls) <= 3 * (steps + 2)
+
+
+def test_bisection_moves_a_missed_bracket_both_ways():
+    for threshold in (2.0, -2.0):
+        found = trim.find_threshold(lambda x: x > threshold, -0.2, 0.2, 0.05)
+        assert abs(found - threshold) <= 0.025 + 1e-9
+
+
+def test_bisection_rejects_a_swapped_decision():
+    with pytest.raises(trim.TrimError):
+        trim.find_threshold(lambda x: x < 0.7, -1.0, 1.0, 0.05)
+
+
+def test_bisection_rejects_a_stuck_comparator():
+    with pytest.raises(trim.TrimError):
+        trim.find_threshold(lambda x: False, -1.0, 1.0, 0.05)
+
+
+# ngspice replies
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_reply_is_parsed():
+    values = parse_scalars(read_case("trim_reply_ok.txt"),
+                           ("out_p", "out_n", "end_ns", "thermometer_a"))
+    assert values["out_n"] == pytest.approx(1.1999994484)
+    assert values["end_ns"] == pytest.approx(120.0)
+
+
+def test_garbled_reply_raises():
+    with pytest.raises(NgspiceError, match="out_n"):
+        parse_scalars(read_case("trim_reply_garbled.txt"), ("out_p", "out_n"))
+
+
+def test_missing_reply_raises():
+    with pytest.raises(NgspiceError, match="out_n"):
+        parse_scalars(read_case("trim_reply_missing.txt"), ("out_p", "out_n"))
+
+
+def test_repeated_or_infinite_value_raises():
+    with pytest.raises(NgspiceError):
+        parse_scalars("out_p = 1.0\nout_p = 1.1\n", ("out_p",))
+    with pytest.raises(NgspiceError):
+        parse_scalars("out_p = inf\n", ("out_p",))
+
+
+def test_simulator_error_raises():
+    with pytest.raises(NgspiceError, match="Timestep too small"):
+        check_output(read_case("trim_reply_error.txt"))
+
+
+def test_outputs_between_rails_are_no_decision():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import comp_trim
+    assert comp_trim.decision(1.19, 0.01, 1.2) is True
+    assert comp_trim.decision(0.01, 1.19, 1.2) is False
+    with pytest.raises(NgspiceError):
+        comp_trim.decision(0.6, 0.6, 1.2)
+    with pytest.raises(NgspiceError):
+        comp_trim.decision(1.19, 1.19, 1.2)
+
+
+def test_session_reads_values_and_raises_on_errors(tmp_path):
+    deck = os.path.join(CASES, "trim_rc.sp")
+    with Session(deck, str(tmp_path)) as session:
+        session.command("op")
+        session.command("let v_out = v(out)")
+        assert session.scalars("v_out")["v_out"] == pytest.approx(1.0)
+        session.command("alter vin dc = 0.25", "op", "let v_out = v(out)")
+        assert session.scalars("v_out")["v_out"] == pytest.approx(0.25)
+        with pytest.raises(NgspiceError):
+            session.command("let missing = v(nowhere)")
+        with pytest.raises(NgspiceError):
+            session.scalars("never_defined")
+
+
+# the bench itself, through ngspice
+
+def raw_offset(run_dir, seed):
+    os.makedirs(run_dir)
+    header = os.path.join(run_dir, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(f"* tt sample {seed}\n"
+                     f".lib {MODELS}/cornerMOSlv.lib mos_tt_mismatch\n"
+                     f".lib {MODELS}/cornerRES.lib res_typ\n"
+                     f".lib {MODELS}/cornerCAP.lib cap_typ_mismatch\n"
+                     f".option seed={seed} method=gear reltol=1e-4\n"
+                     ".temp 27\n.param vdd=1.2\n.param vref=1.0\n")
+    netlist = os.path.join(run_dir, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in ("lulsar_comparator", "lulsar_cdac"):
+            with open(os.path.join(ROOT, "spice", f"{cell}.sp")) as source:
+                handle.write(source.read())
+    environment = dict(os.environ, SIGNOFF_DIR=run_dir, SIGNOFF_HEADER=header,
+                       SIGNOFF_NETLIST=netlist, SIGNOFF_CORNER="tt_1p20_27",
+                       SIGNOFF_SEED=str(seed))
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "benches", "comp_trim.py"),
+         "--raw-only"], cwd=ROOT, env=environment, capture_output=True,
+        text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    found = re.findall(r"^raw_offset_mv = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1
+    return float(found[0])
+
+
+def test_same_seed_gives_the_same_untrimmed_offset(tmp_path):
+    # Two runs of about 6 s each, the raw offset alone.
+    first = raw_offset(str(tmp_path / "first"), 3)
+    second = raw_offset(str(tmp_path / "second"), 3)
+    assert first == second
+    assert abs(first) < 10.0
