@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Trim search through the converter pins."""
+
+import os
+import resource
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import comp_trim  # noqa: E402
+from lulsar import trim  # noqa: E402
+from lulsar.converter import (  # noqa: E402
+    CLOCK_PERIOD, COMMON_MODE, EDGE, SEARCH_VECTORS, SUPPLY_RAMP, TRIM_PINS,
+    ConverterSearch, PausedTransient, Timing)
+from lulsar.ngspice import NgspiceError, Session  # noqa: E402
+
+COSIM_LIBRARY = os.path.join(ROOT, "build", "cosim", "lulsar_sar_cosim.so")
+DECK_NAME = "trim_pins.sp"
+OUTPUT_STEP = 10e-9
+
+# Differential input offsets in mV, about half a step inside the words +21
+# (010101) and -22 (101010), so every trim bit is found set for one offset
+# and clear for the other. At typical the comparator alone flips at 8.80 and
+# 9.18 mV with words +21 and +22, and at -8.14 and -7.74 mV with -22 and -21.
+OFFSETS_MV = [9.0, -7.95]
+
+# ngspice is noiseless in transient, so one conversion decides a trial word.
+BENCH_VOTES = 1
+
+DECK = """\
+* converter trim search through the pins
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {adc}
+.model lulsar_sar_logic d_cosim simulation="{cosim}"
+
+* timing
+.param tclk={clock_period} tclk0={clock_start} trel={release}
+
+* supplies, ramped from zero
+VVDD vdd_src 0 pwl(0 0 {ramp} {{vdd}})
+RVDD vdd_src vdd 1
+VVREF vref_src 0 pwl(0 0 {ramp} {{vref}})
+RVREF vref_src vref 100
+
+* clock and reset
+VCLK clk_src 0 pulse(0 {{vdd}} {{tclk0}} {edge} {edge} {{tclk/2-{edge}}} {{tclk}})
+RCLK clk_src clk 500
+VRST rst_src 0 pwl(0 0 {{trel}} 0 {{trel+{edge}}} {{vdd}})
+RRST rst_src rst_n 500
+
+* differential input, set between conversions
+VINP inp_src 0 dc {common_mode}
+VINN inn_src 0 dc {common_mode}
+RINP inp_src vinp 500
+RINN inn_src vinn 500
+
+* trim pins, set between conversions
+{trim_sources}
+
+XADC vdd 0 vref vinp vinn clk rst_n trim5 trim4 trim3 trim2 trim1 trim0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy lulsar_adc
+
+* output loads, one gate input and its wire each, estimates
+{output_loads}
+
+.save {saved}
+.end
+"""
+
+
+def say(text):
+    print(f"  {text}", flush=True)
+
+
+def trim_sources():
+    lines = []
+    for pin in TRIM_PINS:
+        lines.append(f"V{pin} {pin}_src 0 dc 0")
+        lines.append(f"R{pin} {pin}_src {pin} 1k")
+    return "\n".join(lines)
+
+
+def output_loads():
+    pins = [f"dout{bit}" for bit in range(9, -1, -1)] + ["drdy"]
+    return "\n".join(f"XL{pin} {pin} 0 cparasitic c=2f" for pin in pins)
+
+
+def write_deck(run_dir, header, netlist, pdk_root, timing):
+    stdcells = os.path.join(
+        pdk_root, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    with open(os.path.join(run_dir, DECK_NAME), "w") as deck:
+        deck.write(DECK.format(
+            header=header, netlist=netlist, stdcells=stdcells,
+            adc=os.path.join(ROOT, "spice", "lulsar_adc.sp"),
+            cosim=COSIM_LIBRARY, clock_period=f"{CLOCK_PERIOD:.6e}",
+            clock_start=f"{timing.clock_start:.6e}",
+            release=f"{timing.release:.6e}", ramp=f"{SUPPLY_RAMP:.3e}",
+            edge=f"{EDGE:.1e}", common_mode=COMMON_MODE,
+            trim_sources=trim_sources(), output_loads=output_loads(),
+            saved=" ".join(SEARCH_VECTORS)))
+
+
+def comparator_words(run_dir, temp, vdd):
+    """Run the production search on the comparator alone at each offset."""
+    bench = comp_trim.ComparatorBench(run_dir)
+    words = {}
+    try:
+        bench.configure(temp=temp, vdd=vdd, word=0)
+        for offset_mv in OFFSETS_MV:
+            print(f"comparator alone, input offset {offset_mv:+.2f} mV", flush=True)
+
+            def decide(word, offset=offset_mv * 1e-3):
+                bench.configure(word=word)
+                return bench.decide(COMMON_MODE, offset)
+
+            words[offset_mv] = trim.trim_search(decide, votes=BENCH_VOTES, report=say)
+            print(f"  comparator word {words[offset_mv]:+d}", flush=True)
+    finally:
+        code = bench.close()
+    if code != 0:
+        raise NgspiceError(f"ngspice exited with {code} on the comparator")
+    return words
+
+
+def converter_words(run_dir, vdd, timing):
+    """Run the production search through TRIM[5:0] and DOUT[9]."""
+    # Allow every offset its six trials and the check at word -32
+    conversions = len(OFFSETS_MV) * (trim.BITS + 1)
+    session = Session(DECK_NAME, run_dir, os.path.join(run_dir, "converter.log"))
+    words = {}
+    try:
+        session.command("set num_threads=1", "set norefvalue")
+        run = PausedTransient(session, OUTPUT_STEP, timing.end(conversions),
+                              SEARCH_VECTORS)
+        search = ConverterSearch(run, vdd, timing, report=say)
+        for offset_mv in OFFSETS_MV:
+            print(f"converter, input offset {offset_mv:+.2f} mV from conversion "
+                  f"{search.conversion}", flush=True)
+            search.set_offset(offset_mv * 1e-3)
+            words[offset_mv] = trim.trim_search(search.decide, votes=BENCH_VOTES,
+                                                report=say)
+            print(f"  converter word {words[offset_mv]:+d}", flush=True)
+    finally:
+        code = session.close()
+    if code != 0:
+        raise NgspiceError(f"ngspice exited with {code} on the converter")
+    return words
+
+
+def run():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not os.path.isfile(COSIM_LIBRARY):
+        raise OSError(f"{COSIM_LIBRARY} is missing; build it with 'make cosim'")
+    print(f"trim_pins at {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          f"{vdd} V, {temp:g} C", flush=True)
+
+    # Write both decks
+    timing = Timing()
+    comp_trim.write_run_files(run_dir, os.environ["SIGNOFF_HEADER"],
+                              os.environ["SIGNOFF_NETLIST"], pdk_root)
+    write_deck(run_dir, os.environ["SIGNOFF_HEADER"],
+               os.environ["SIGNOFF_NETLIST"], pdk_root, timing)
+
+    # Search both ways
+    alone = comparator_words(run_dir, temp, vdd)
+    through_pins = converter_words(run_dir, vdd, timing)
+
+    # Compare the words
+    for offset_mv in OFFSETS_MV:
+        print(f"input offset {offset_mv:+.2f} mV", flush=True)
+        print(f"trim_pins_word = {through_pins[offset_mv]}", flush=True)
+        print(f"trim_pins_comparator_word = {alone[offset_mv]}", flush=True)
+        print(f"trim_pins_word_difference = "
+              f"{through_pins[offset_mv] - alone[offset_mv]}", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
+
+
+def main():
+    try:
+        run()
+    except (NgspiceError, trim.TrimError, KeyError, ValueError, OSError) as error:
+        print(f"trim_pins failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
