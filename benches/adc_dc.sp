@@ -92,7 +92,9 @@ XL1 dout1 0 cparasitic c=2f
 XL0 dout0 0 cparasitic c=2f
 XLR drdy 0 cparasitic c=2f
 
-.tran 10n {tend}
+* Start from zero with uic, since the supplies ramp from zero and an operating
+* point would leave the SR latch wherever the solver fell.
+.tran 10n {tend} uic
 
 .control
 set num_threads=1

@@ -119,4 +119,7 @@ Second review
      - A search through the converter's own TRIM pins and DOUT[9] at typical,
        with known input offsets that exercise every trim bit, must give the
        words found on the comparator alone within one step.
-     - See ``signoff/pending``.
+     - ``trim_pins`` runs the search through TRIM and DOUT[9] at typical for
+       offsets whose words are +21 (010101) and -22 (101010), and judges the
+       difference from the comparator-alone search. The planted fault
+       ``trim_pins_reversed`` reverses the wiring and must fail it.
