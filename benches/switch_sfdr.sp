@@ -15,7 +15,19 @@ Vinn inn_source 0 sin(0.5 0.475 45.3125k 0 0 180)
 Rinn inn_source inn 500
 
 * SAMPLE as the logic drives it, 1.667 us of track every 10 us
-Vsample sample_source 0 pulse(0 {vdd} 3u 2n 2n 1.6647u 10u)
+* The 2 ns edges are written out in 100 ps points. With a plain pulse source
+* ngspice takes one step across the whole clock cascade of the switch, and the
+* kit's PSP models then stall with "timestep too small" at about one edge in 300.
+Vsample sample_source 0 pwl(0 0 0.1n {0.05*vdd} 0.2n {0.1*vdd} 0.3n {0.15*vdd} 0.4n {0.2*vdd}
++ 0.5n {0.25*vdd} 0.6n {0.3*vdd} 0.7n {0.35*vdd} 0.8n {0.4*vdd} 0.9n {0.45*vdd} 1n {0.5*vdd}
++ 1.1n {0.55*vdd} 1.2n {0.6*vdd} 1.3n {0.65*vdd} 1.4n {0.7*vdd} 1.5n {0.75*vdd} 1.6n {0.8*vdd}
++ 1.7n {0.85*vdd} 1.8n {0.9*vdd} 1.9n {0.95*vdd} 2n {vdd} 2.1n {vdd} 2.2n {vdd} 2.3n {vdd}
++ 2.4n {vdd} 2.5n {vdd} 2.6n {vdd} 2.7n {vdd} 2.8n {vdd} 2.9n {vdd} 3n {vdd} 1666.7n {vdd}
++ 1666.8n {0.95*vdd} 1666.9n {0.9*vdd} 1667.0n {0.85*vdd} 1667.1n {0.8*vdd} 1667.2n {0.75*vdd}
++ 1667.3n {0.7*vdd} 1667.4n {0.65*vdd} 1667.5n {0.6*vdd} 1667.6n {0.55*vdd} 1667.7n {0.5*vdd}
++ 1667.8n {0.45*vdd} 1667.9n {0.4*vdd} 1668.0n {0.35*vdd} 1668.1n {0.3*vdd} 1668.2n {0.25*vdd}
++ 1668.3n {0.2*vdd} 1668.4n {0.15*vdd} 1668.5n {0.1*vdd} 1668.6n {0.05*vdd} 1668.7n 0 1668.8n 0
++ 1668.9n 0 1669.0n 0 1669.1n 0 1669.2n 0 1669.3n 0 1669.4n 0 1669.5n 0 1669.6n 0 1669.7n 0 10u 0) r=0 td=3u
 Rsample sample_source sample 500
 
 * switches and their arrays
@@ -28,7 +40,7 @@ Xdacn topn vref vref vref vref vref vref vref vref vref vref lulsar_cdac
 set num_threads=1
 define stress(x, y) vecmax(abs(x - y))
 
-* keep the outputs and every node of the switches
+* keep the outputs and the switch nodes
 save v(topp) v(topn) v(inp) v(inn) v(vdd) v(vdd_source) i(vsupply)
 foreach side p n
   save v(xboot{$side}.gate) v(xboot{$side}.boost_top) v(xboot{$side}.boost_bottom)
@@ -43,7 +55,7 @@ let held = v(topp) - v(topn)
 let count = 0
 let k = 1
 while k <= 64
-  let at_time = 5.667e-6 + k * 10e-6
+  let at_time = 5.668e-6 + k * 10e-6
   let sample_value = 1e99
   meas tran sample_value find held at=$&at_time
   if sample_value > 1e98
@@ -141,6 +153,7 @@ foreach side p n
   let peak_junction_forward_v = max(peak_junction_forward_v, forward(-pass))
   let peak_junction_forward_v = max(peak_junction_forward_v, forward(-pass_low))
   let peak_junction_forward_v = max(peak_junction_forward_v, forward(-cascode))
+  let peak_junction_forward_v = max(peak_junction_forward_v, forward(-input))
   let peak_junction_forward_v = max(peak_junction_forward_v, forward(-output))
   let peak_junction_forward_v = max(peak_junction_forward_v, forward(supply - top))
   let peak_junction_forward_v = max(peak_junction_forward_v, forward(gate - top))

@@ -29,7 +29,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | dc_linearity: the same at every corner | ±2 LSB | ±0.44 | ±0.44 | ±0.53 | schematic |
 | offset_trimmed: residual offset over supply and temperature, 30 seeds | ±1.5 mV | -0.90 to +0.33 | -0.73 to +0.48 | -0.80 to +0.33 | schematic |
 | comp_resolve: decision time for ±0.6 mV, common mode 0.5 to 0 V | 200 ns | 29.4 | 49.0 | 23.7 | schematic |
-| switch_sfdr: SFDR of the sampled 1.9 Vpp sine | 66 dB min | no figure (see below) | 101.9 | 95.7 | schematic |
+| switch_sfdr: SFDR of the sampled 1.9 Vpp sine | 66 dB min | 104.9 | 102.0 | 96.0 | schematic |
 | power_analog: VDD and VREF power at 100 kS/s | 12 uW | 0.76 | | | schematic |
 | trim_pins: word through the pins minus word on the comparator alone | ±1 | 0 | | | schematic |
 | offset_sigma_untrimmed (reported), 30 seeds | | 1.54 mV | 1.49 mV | 1.62 mV | schematic |
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | sndr, sndr_stretch, dnl, model_agreement | 55 dB, 58 dB, ±0.8 LSB, ±1 LSB | not built | | | model |
 | power_logic, logic_bench, logic_reset, logic slack and routing | | not built | | | flow, RTL |
 
-At tt_1p20_27 the `switch_sfdr` transient stopped at 603 us with "timestep too small", so that corner gave no figure and the row stands in `signoff/pending`. The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
+The `switch_sfdr` figures come from `signoff sim signoff/lulsar.toml switch_sfdr` at each corner, run after its deck was changed to write the SAMPLE edges out point by point (`doc/failures/switch-sfdr-timestep.md`). Every device of the switch stays within 1.45 V (1.38 V at ff_1p32_70). The switch misses its hold-leakage budget: 1.41 nA at ff_1p32_70 with 1 V across, against 0.4 nA, or about 0.8 LSB of droop over a conversion (`doc/failures/bootstrap-hold-leakage.md`). The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
 
 The comparator offset moves with the common mode more than planned. Over 0.5 to 0 V the trimmed offsets of the 30 samples at typical span -2.8 to +2.0 mV, against a budget of 0.5 mV of change (`doc/comparator.md`). No row judges this on transistors, but the model's DNL and SNDR will.
 
@@ -96,7 +96,7 @@ Every bench feeds its signals through a real source impedance with real edges (5
 |---|---|---|---|---|
 | `comp_speed` | deck | decision time for ±0.6 mV at common modes 0.5 to 0 V, inputs on the DAC top plates; energy a decision, input capacitance | comp_resolve | 16 s at tt_1p20_27, 13 s at ss_1p08_m10 |
 | `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at common modes 0.5 to 0 V, trim step | offset_trimmed, offset_sigma_untrimmed | 18 to 25 s, 22.7 s on average over 30 samples at tt_1p20_27 |
-| `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load; peak device voltages in the switch | switch_sfdr | SWITCH_CPU |
+| `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load; peak device voltages in the switch | switch_sfdr | 79 to 84 s |
 | `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 10.9 min at tt_1p20_27 |
 | `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, for words +21 and -22 | trim_pins (own row) | 8.2 min at tt_1p20_27 |
 

@@ -1,5 +1,9 @@
-# Sampling bench stops with "timestep too small"
+# switch_sfdr stalling at SAMPLE edges
 
-`switch_sfdr` at tt_1p20_27 stopped at 603 us of its 646 us transient with "timestep too small" on node vdd, so the corner printed no SFDR, while ss_1p08_m10 and ff_1p32_70 finished (101.9 and 95.7 dB). Runs of the same deck with other maximum steps between 2 and 10 ns stopped at other times or finished, so the failure depends on where the solver's steps fall rather than on one event of the circuit. The same deck with `abstol=1e-10` (from the default 1e-12) finished at every maximum step that was tried.
+## What failed
 
-The cause is not found yet, and the row stands in `signoff/pending` until the bench finishes at every corner. A looser tolerance must not be adopted without checking the held samples against a run at the present one, because the converter lost charge at a looser `reltol` (`converter-reltol.md`).
+With SAMPLE from a plain pulse source, switch_sfdr stopped with "timestep too small" (trouble with node vdd) in about half of the runs, always 0.6 to 1.1 ns into a rising SAMPLE edge and at a different edge from run to run. Tighter or looser `trtol`, `chgtol`, `abstol`, `gmin`, `itl4`, KLU, trapezoidal integration and a maximum step of 2 to 10 ns all still failed. A bench of one switch with 400 edges in 400 us reproduced it in three runs of four, while the clock inverters alone never failed. The failures came where ngspice took a single step of 0.3 to 0.5 ns across the whole clock cascade (input inverter, kick and gate rise).
+
+## Fix
+
+The deck writes the 2 ns SAMPLE edges out in 100 ps points of a repeating PWL source, so every edge and the first nanosecond after it are taken in steps of at most 100 ps. The one-switch bench then ran 1600 edges without a failure, and the full bench passed at every corner and with maximum steps of 5, 7, 8, 10 and 12 ns. A run takes about 85 CPU-seconds against 60 before.
