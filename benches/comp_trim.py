@@ -18,7 +18,7 @@ TRIM_TEMP = 27.0
 TRIM_CM = 0.5
 SUPPLIES = [1.08, 1.2, 1.32]
 TEMPERATURES = [-10.0, 27.0, 70.0]
-COMMON_MODES = [0.5, 0.25, 0.1, 0.0]
+COMMON_MODES = [0.5, 0.25, 0.125, 0.0625, 0.0]
 STEP_WORDS = (-32, 31)
 
 RESOLUTION_MV = 0.05
@@ -245,6 +245,16 @@ class ComparatorBench:
                 f"temperature change did not take effect: {self.thermometer}")
 
 
+def kit_root():
+    """Return PDK_ROOT, which must hold the ihp-sg13g2 kit."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set")
+    if not os.path.isdir(os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")):
+        raise NgspiceError(f"PDK_ROOT={root} holds no ihp-sg13g2 kit")
+    return root
+
+
 def say(text):
     print(f"  {text}", flush=True)
 
@@ -261,7 +271,7 @@ def run(raw_only, full_array):
     run_dir = os.environ["SIGNOFF_DIR"]
     write_run_files(run_dir, os.environ["SIGNOFF_HEADER"],
                     os.environ["SIGNOFF_NETLIST"],
-                    os.environ.get("PDK_ROOT", "/opt/pdk"), full_array)
+                    kit_root(), full_array)
     print(f"comp_trim at {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED', '?')}", flush=True)
     bench = ComparatorBench(run_dir)
@@ -297,31 +307,48 @@ def run(raw_only, full_array):
                 print(f"residual_offset_mv = {guess:.4f}", flush=True)
                 bracket = NEAR_BRACKET_MV
 
-        # Hold the word over common mode, where 0.5 V is the residual above
-        bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=word)
-        guess = residuals[(TRIM_TEMP, TRIM_VDD)]
+        # Hold the word over common mode at the corner's own supply and
+        # temperature, where the conversion's decisions fall
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+        bench.configure(temp=corner_temp, vdd=corner_vdd, word=word)
+        guess = residuals.get((corner_temp, corner_vdd),
+                              residuals[(TRIM_TEMP, TRIM_VDD)])
+        offsets = []
         for cm in COMMON_MODES:
-            if cm != TRIM_CM:
-                print(f"trimmed offset at {cm} V common mode", flush=True)
-                guess = measure_offset(bench, cm, guess, CM_BRACKET_MV)
+            print(f"trimmed offset at {cm} V common mode, {corner_vdd} V, "
+                  f"{corner_temp:g} C", flush=True)
+            guess = measure_offset(bench, cm, guess, CM_BRACKET_MV)
+            offsets.append(guess)
             print(f"trimmed_offset_cm_mv = {guess:.4f}", flush=True)
+        print(f"offset_cm_shift_mv = {max(offsets) - min(offsets):.4f}",
+              flush=True)
+
+        # Measure the step at 27 C and 1.2 V
+        bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=word)
 
         # Measure the step between the ends of the range
         slope, bracket = NOMINAL_STEP_MV, STEP_BRACKET_MV
         if abs(word) >= 4:
             slope = (residuals[(TRIM_TEMP, TRIM_VDD)] - raw) / word
             bracket = STEP_BRACKET_MV / 2
-        ends = {}
-        for end_word in STEP_WORDS:
-            print(f"offset at word {end_word:+d}", flush=True)
-            bench.configure(word=end_word)
-            ends[end_word] = measure_offset(bench, TRIM_CM,
-                                            raw + slope * end_word, bracket)
-        low, high = STEP_WORDS
-        step = (ends[high] - ends[low]) / (high - low)
-        print(f"range {ends[low]:+.3f} mV at word {low:+d} to "
-              f"{ends[high]:+.3f} mV at word {high:+d}", flush=True)
-        print(f"trim_step_mv = {step:.4f}", flush=True)
+        steps = {}
+        for cm in (TRIM_CM, 0.0):
+            ends = {}
+            for end_word in STEP_WORDS:
+                print(f"offset at word {end_word:+d}, {cm} V common mode",
+                      flush=True)
+                bench.configure(word=end_word)
+                ends[end_word] = measure_offset(bench, cm,
+                                                raw + slope * end_word, bracket)
+            low, high = STEP_WORDS
+            steps[cm] = (ends[high] - ends[low]) / (high - low)
+            print(f"range {ends[low]:+.3f} mV at word {low:+d} to "
+                  f"{ends[high]:+.3f} mV at word {high:+d}", flush=True)
+        print(f"trim_step_mv = {steps[TRIM_CM]:.4f}", flush=True)
+        print(f"trim_step_cm0_mv = {steps[0.0]:.4f}", flush=True)
+        change = 100.0 * (steps[0.0] / steps[TRIM_CM] - 1.0)
+        print(f"trim_weight_cm_change_pct = {change:.2f}", flush=True)
     finally:
         print(f"{bench.decisions} decisions, {bench.retries} retried",
               flush=True)

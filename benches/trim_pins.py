@@ -20,11 +20,11 @@ COSIM_LIBRARY = os.path.join(ROOT, "build", "cosim", "lulsar_sar_cosim.so")
 DECK_NAME = "trim_pins.sp"
 OUTPUT_STEP = 10e-9
 
-# Differential input offsets in mV, about half a step inside the words +21
-# (010101) and -22 (101010), so every trim bit is found set for one offset
-# and clear for the other. At typical the comparator alone flips at 8.80 and
-# 9.18 mV with words +21 and +22, and at -8.14 and -7.74 mV with -22 and -21.
-OFFSETS_MV = [9.0, -7.95]
+# The differential input offset comes from the row's offset_mv parameter,
+# one run for each. The row's two offsets lie about half a step inside the
+# words +21 (010101) and -22 (101010), so every trim bit is found set for one
+# offset and clear for the other.
+OFFSET_VARIABLE = "SIGNOFF_OFFSET_MV"
 
 # ngspice is noiseless in transient, so one conversion decides a trial word.
 BENCH_VOTES = 1
@@ -104,13 +104,21 @@ def write_deck(run_dir, header, netlist, pdk_root, timing):
             saved=" ".join(SEARCH_VECTORS)))
 
 
-def comparator_words(run_dir, temp, vdd):
+def offsets_mv():
+    """Return the input offset of this run, from the row's parameter."""
+    text = os.environ.get(OFFSET_VARIABLE)
+    if text is None:
+        raise KeyError(f"{OFFSET_VARIABLE} is not set")
+    return [float(text)]
+
+
+def comparator_words(run_dir, temp, vdd, offsets):
     """Run the production search on the comparator alone at each offset."""
     bench = comp_trim.ComparatorBench(run_dir)
     words = {}
     try:
         bench.configure(temp=temp, vdd=vdd, word=0)
-        for offset_mv in OFFSETS_MV:
+        for offset_mv in offsets:
             print(f"comparator alone, input offset {offset_mv:+.2f} mV", flush=True)
 
             def decide(word, offset=offset_mv * 1e-3):
@@ -126,10 +134,10 @@ def comparator_words(run_dir, temp, vdd):
     return words
 
 
-def converter_words(run_dir, vdd, timing):
+def converter_words(run_dir, vdd, timing, offsets):
     """Run the production search through TRIM[5:0] and DOUT[9]."""
     # Allow every offset its six trials and the check at word -32
-    conversions = len(OFFSETS_MV) * (trim.BITS + 1)
+    conversions = len(offsets) * (trim.BITS + 1)
     session = Session(DECK_NAME, run_dir, os.path.join(run_dir, "converter.log"))
     words = {}
     try:
@@ -137,7 +145,7 @@ def converter_words(run_dir, vdd, timing):
         run = PausedTransient(session, OUTPUT_STEP, timing.end(conversions),
                               SEARCH_VECTORS)
         search = ConverterSearch(run, vdd, timing, report=say)
-        for offset_mv in OFFSETS_MV:
+        for offset_mv in offsets:
             print(f"converter, input offset {offset_mv:+.2f} mV from conversion "
                   f"{search.conversion}", flush=True)
             search.set_offset(offset_mv * 1e-3)
@@ -155,9 +163,10 @@ def run():
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     if not os.path.isfile(COSIM_LIBRARY):
         raise OSError(f"{COSIM_LIBRARY} is missing; build it with 'make cosim'")
+    pdk_root = comp_trim.kit_root()
+    offsets = offsets_mv()
     print(f"trim_pins at {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"{vdd} V, {temp:g} C", flush=True)
 
@@ -169,11 +178,11 @@ def run():
                os.environ["SIGNOFF_NETLIST"], pdk_root, timing)
 
     # Search both ways
-    alone = comparator_words(run_dir, temp, vdd)
-    through_pins = converter_words(run_dir, vdd, timing)
+    alone = comparator_words(run_dir, temp, vdd, offsets)
+    through_pins = converter_words(run_dir, vdd, timing, offsets)
 
     # Compare the words
-    for offset_mv in OFFSETS_MV:
+    for offset_mv in offsets:
         print(f"input offset {offset_mv:+.2f} mV", flush=True)
         print(f"trim_pins_word = {through_pins[offset_mv]}", flush=True)
         print(f"trim_pins_comparator_word = {alone[offset_mv]}", flush=True)

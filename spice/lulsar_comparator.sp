@@ -21,6 +21,26 @@ XMT TAIL CLKI VDD VDD sg13_lv_pmos w=0.3u l=6u
 XM1 XP INP TAIL VDD sg13_lv_pmos w=12u l=0.35u ng=4
 XM2 XN INN TAIL VDD sg13_lv_pmos w=12u l=0.35u ng=4
 
+* pre-latch
+* Regenerates on XP and XN about 0.25 V above ground, while the pair is still
+* in saturation at 0 V common mode, so the decision is made at a gain that
+* does not depend on the common mode. The latch below would start only once
+* XP and XN reach the tail node there, after the pair's gain has collapsed.
+* 0.5 um2 each keeps its share of the untrimmed offset near 0.8 mV.
+XM7 XP XN PRE_FOOT VSS sg13_lv_nmos w=1u l=0.5u
+XM8 XN XP PRE_FOOT VSS sg13_lv_nmos w=1u l=0.5u
+* released 40 to 44 ns after the clock falls, so that the losing side stops
+* holding the tail current and the tail node can rise to finish the latch
+XMF PRE_FOOT PRE_ENABLE VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* pre-latch release
+* starved first stage and a MOS capacitor set the delay
+XPD1 DELAY1 CLKI VDD VDD sg13_lv_pmos w=0.15u l=6u
+XND1 DELAY1 CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCD1 VSS DELAY1 VSS VSS sg13_lv_nmos w=4u l=2u
+XPD2 PRE_ENABLE DELAY1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XND2 PRE_ENABLE DELAY1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * latch
 * PMOS wells on their sources for the lowest threshold above XP and XN
 XM3 LN LP XP XP sg13_lv_pmos w=1u l=0.3u
@@ -36,26 +56,44 @@ XR2 XN CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XR3 LP CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XR4 LN CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* trim bank on XN, bits T4..T0
-* A unit is one 0.15 x 0.21 um PMOS finger with its gate on the latch node
-* and drain and source on the trim pin: inverted (Cox) with the pin at VDD,
-* depleted with it at VSS. 0.21 um length sets about 0.4 mV a step.
-XB0 T0 XN T0 VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
-XB1 T1 XN T1 VDD sg13_lv_pmos w=0.3u l=0.21u ng=2
-XB2 T2 XN T2 VDD sg13_lv_pmos w=0.6u l=0.21u ng=4
-XB3 T3 XN T3 VDD sg13_lv_pmos w=1.2u l=0.21u ng=8
-XB4 T4 XN T4 VDD sg13_lv_pmos w=2.4u l=0.21u ng=16
-XBD VSS XN VSS VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
+* trim drivers
+* One minimum inverter a bit on the comparator's own rails, so that the
+* charge each evaluation pushes into the trim capacitors returns through
+* these rails and never through the pins or whatever drives them.
+XPT5 TB5 T5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNT5 TB5 T5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPT4 TB4 T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNT4 TB4 T4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPT3 TB3 T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNT3 TB3 T3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPT2 TB2 T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNT2 TB2 T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPT1 TB1 T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNT1 TB1 T1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPT0 TB0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNT0 TB0 T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* trim bank on XP, sign bit T5
-* The same six devices as on XN, all on T5, so that both nodes carry the same
+* trim bank on XP, bits T4..T0
+* A unit is one 0.15 x 0.27 um PMOS finger with its gate on the pair drain
+* and drain and source on an inverted trim bit: inverted (Cox) with the
+* driver at VDD, depleted with it at VSS. 0.27 um length sets about 0.39 mV
+* a step. A set bit depletes its units on XP, which raises the offset.
+XB0 TB0 XP TB0 VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
+XB1 TB1 XP TB1 VDD sg13_lv_pmos w=0.3u l=0.27u ng=2
+XB2 TB2 XP TB2 VDD sg13_lv_pmos w=0.6u l=0.27u ng=4
+XB3 TB3 XP TB3 VDD sg13_lv_pmos w=1.2u l=0.27u ng=8
+XB4 TB4 XP TB4 VDD sg13_lv_pmos w=2.4u l=0.27u ng=16
+XBD VDD XP VDD VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
+
+* trim bank on XN, sign bit T5
+* The same six devices as on XP, all on T5, so that both nodes carry the same
 * 32 units at word 0 and the sign bit weighs exactly 32 units.
-XS0 T5 XP T5 VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
-XS1 T5 XP T5 VDD sg13_lv_pmos w=0.3u l=0.21u ng=2
-XS2 T5 XP T5 VDD sg13_lv_pmos w=0.6u l=0.21u ng=4
-XS3 T5 XP T5 VDD sg13_lv_pmos w=1.2u l=0.21u ng=8
-XS4 T5 XP T5 VDD sg13_lv_pmos w=2.4u l=0.21u ng=16
-XSD T5 XP T5 VDD sg13_lv_pmos w=0.15u l=0.21u ng=1
+XS0 TB5 XN TB5 VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
+XS1 TB5 XN TB5 VDD sg13_lv_pmos w=0.3u l=0.27u ng=2
+XS2 TB5 XN TB5 VDD sg13_lv_pmos w=0.6u l=0.27u ng=4
+XS3 TB5 XN TB5 VDD sg13_lv_pmos w=1.2u l=0.27u ng=8
+XS4 TB5 XN TB5 VDD sg13_lv_pmos w=2.4u l=0.27u ng=16
+XSD TB5 XN TB5 VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
 
 * latch buffers
 * Keep the SR latch off the latch nodes. Its input capacitance depends on the

@@ -14,8 +14,15 @@ from lulsar.ngspice import NgspiceError, Session, check_output, parse_scalars
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                      "ihp-sg13g2/libs.tech/ngspice/models")
+
+
+def kit_models():
+    """Return the kit's model folder, which PDK_ROOT must hold."""
+    root = os.environ.get("PDK_ROOT", "")
+    assert root, "PDK_ROOT is not set"
+    models = os.path.join(root, "ihp-sg13g2/libs.tech/ngspice/models")
+    assert os.path.isdir(models), f"PDK_ROOT={root} holds no ihp-sg13g2 kit"
+    return models
 
 
 def synthetic_part(raw_mv, step_mv, noise_mv=0.0, seed=0, swapped=False):
@@ -223,13 +230,14 @@ def test_session_reads_values_and_raises_on_errors(tmp_path):
 # the bench itself, through ngspice
 
 def raw_offset(run_dir, seed):
+    models = kit_models()
     os.makedirs(run_dir)
     header = os.path.join(run_dir, "header.spice")
     with open(header, "w") as handle:
         handle.write(f"* tt sample {seed}\n"
-                     f".lib {MODELS}/cornerMOSlv.lib mos_tt_mismatch\n"
-                     f".lib {MODELS}/cornerRES.lib res_typ\n"
-                     f".lib {MODELS}/cornerCAP.lib cap_typ_mismatch\n"
+                     f".lib {models}/cornerMOSlv.lib mos_tt_mismatch\n"
+                     f".lib {models}/cornerRES.lib res_typ\n"
+                     f".lib {models}/cornerCAP.lib cap_typ_mismatch\n"
                      f".option seed={seed} method=gear reltol=1e-4\n"
                      ".temp 27\n.param vdd=1.2\n.param vref=1.0\n")
     netlist = os.path.join(run_dir, "cells.spice")
@@ -257,3 +265,16 @@ def test_same_seed_gives_the_same_untrimmed_offset(tmp_path):
     second = raw_offset(str(tmp_path / "second"), 3)
     assert first == second
     assert abs(first) < 10.0
+
+
+@pytest.mark.parametrize("value", ["", "nokit"])
+def test_bench_fails_without_the_kit(tmp_path, value):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER="none", SIGNOFF_NETLIST="none",
+                       PDK_ROOT=str(tmp_path / value) if value else "")
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "benches", "comp_trim.py")],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(f"PDK_ROOT {value!r}: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert "PDK_ROOT" in result.stderr

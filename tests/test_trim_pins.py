@@ -246,3 +246,31 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trim_pins.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", [None, "", "nine"])
+def test_bench_fails_without_a_readable_offset(tmp_path, monkeypatch, capsys,
+                                               value):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import trim_pins
+    monkeypatch.setattr(trim_pins, "COSIM_LIBRARY", __file__)
+    for name, text in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"),
+                       ("SIGNOFF_TEMP", "27"), ("SIGNOFF_HEADER", "none"),
+                       ("SIGNOFF_NETLIST", "none")):
+        monkeypatch.setenv(name, text)
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_OFFSET_MV", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_OFFSET_MV", value)
+    print(f"offset parameter {value!r}")
+    assert trim_pins.main() == 1
+    assert "SIGNOFF_OFFSET_MV" in capsys.readouterr().err or value is not None
+    assert not os.path.exists(tmp_path / "trim_pins.sp")
+
+
+def test_offset_is_read_from_the_parameter(monkeypatch):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import trim_pins
+    monkeypatch.setenv("SIGNOFF_OFFSET_MV", "-7.95")
+    print("offset parameter -7.95")
+    assert trim_pins.offsets_mv() == [-7.95]
