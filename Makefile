@@ -30,6 +30,13 @@ cdac:
 check-cdac:
 	python3 scripts/gen_cdac.py | diff -u spice/lulsar_cdac.sp - && echo "spice/lulsar_cdac.sp matches its generator"
 
+# Draw the comparator
+.PHONY: layout
+layout: build/layout/lulsar_comparator.gds
+
+build/layout/lulsar_comparator.gds: layout/draw_comparator.py
+	python3 layout/draw_comparator.py -o $@
+
 pytest: cosim
 	python3 -m pytest -q tests
 
@@ -51,3 +58,16 @@ codes: cosim
 
 clean:
 	rm -rf build
+
+# Run the shortest benches at the crossings of the ranges, outside CI
+# Each bench runs on at most two cores, cheapest first, so adc_dc comes last.
+# A bench that misses a limit does not stop the ones after it.
+CROSSINGS_CONFIG  := crossings/lulsar_crossings.toml
+CROSSINGS_BENCHES := comp_speed comp_trim switch_sfdr adc_sine adc_dc
+
+.PHONY: crossings
+crossings: cosim
+	@status=0; for bench in $(CROSSINGS_BENCHES); do \
+	    echo "== crossings: $$bench"; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench -j 2 --out build/crossings/$$bench || status=1; \
+	done; exit $$status

@@ -36,7 +36,10 @@ BENCH_VOTES = 1
 CLOCK_PERIOD_NS = 1e3 / 1.2
 CLOCK_EDGE_NS = 2.0
 FALL_NS = 5.0
-READ_NS = 120.0
+# Read the outputs 250 ns after the clock falls, within the 417 ns that the
+# converter gives a decision. At ss, 1.08 V and -10 C an input within 0.1 mV
+# of the threshold takes more than 120 ns.
+READ_NS = 250.0
 
 # Tighten reltol: the header's 1e-4 leaves up to 0.6 mV of numerical error
 # in the offset at 0 V common mode, 2e-5 is within 0.03 mV of 3e-6.

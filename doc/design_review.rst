@@ -123,3 +123,128 @@ Second review
        offsets whose words are +21 (010101) and -22 (101010), and judges the
        difference from the comparator-alone search. The planted fault
        ``trim_pins_reversed`` reverses the wiring and must fail it.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was read as a design review reads it: every netlist, every
+bench, a CI log from a clean clone and the per-sample figures of
+``comp_trim``. Those findings are R8 to R11. The revised plan was then
+reviewed for failures between its parts, which gave S1 to S7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The trimmed offset moved from 0.5 V to 0 V common mode by up to
+       2.7 mV (tt), 3.2 mV (ss) and 2.1 mV (ff) over 30 samples. The MSB is
+       decided at 0.5 V and bits 6 to 0 near 0 V, so 3.2 mV (1.6 LSB) lands
+       on the mid-scale code, a missing code against DNL ±0.8 LSB.
+     - serious
+     - A cross-coupled NMOS pre-latch on the pair drains regenerates while
+       the pair is still in saturation at 0 V and is released 40 ns later,
+       so the latch PMOS mismatch no longer reaches the input through a
+       gain that falls with common mode
+       (``doc/failures/comparator-offset-common-mode.md``, with three
+       failed attempts before it).
+     - ``offset_cm_shift``, a row of the project's own: largest minus
+       smallest trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V at each
+       corner's own supply and temperature, at most 1.0 mV, 30 samples at
+       three corners. ``comp_trim`` also prints the trim weight's change
+       from 0.5 V to 0 V. The model's DNL at three corners is pending.
+   * - R9
+     - The trim capacitors' drains and sources were the TRIM pins, so each
+       evaluation pushed charge through the pin driver. With 20 kohm in
+       place of 1 kohm the residual offset moved by up to 0.21 mV.
+     - moderate
+     - Each trim bit drives a minimum inverter on the comparator's own
+       rails, and the inverter drives the capacitors.
+     - The 1 kohm and 20 kohm runs of
+       ``doc/failures/comparator-trim-pin-charge.md``. ``comp_trim`` and
+       ``trim_pins`` simulate the buffered bank.
+   * - R10
+     - ``switch_sfdr`` read each held sample 1 us into the hold, while the
+       LSB is decided 7.9 us after the sampling edge, so about 0.8 LSB of
+       signal-dependent droop at ff and 70 C went uncounted.
+     - moderate
+     - Each sample is read at the instant of the LSB decision.
+     - ``switch_sfdr`` at every corner.
+   * - R11
+     - ``comp_speed`` included the kit's cells by one machine's absolute
+       path, and CI, two benches and a test fell back to that path when
+       ``PDK_ROOT`` was unset.
+     - minor
+     - Every deck and script reaches the kit through ``$PDK_ROOT`` and
+       fails with a clear message when it is unset or holds no kit.
+     - CI on a clean clone. ``tests/test_trim.py`` runs ``comp_trim`` with
+       an empty ``PDK_ROOT`` and with one that holds no kit, and both must
+       fail.
+   * - S1
+     - Counted as the phases that ``signoff`` runs one after another, CI
+       adds up to 35 to 39 minutes once the model comes, not 25, because
+       ``trim_pins`` (8.2 min) runs again under its fault and the two
+       configurations ran one after the other.
+     - serious
+     - ``trim_pins`` runs once for each input offset (its ``offset_mv``
+       parameter), and the comparator's configuration runs beside the
+       converter's. ``adc_dc`` is brought towards 6 CPU-minutes.
+     - The CI wall time and each bench's CPU time in the README.
+   * - S2
+     - Once the comparator is drawn every bench simulates its extracted
+       netlist, so a slip planted in ``spice/lulsar_comparator.sp`` leaves
+       every figure unchanged and the faults check fails.
+     - serious
+     - The first circuit fault is planted in the sampling switch, which
+       stays schematic, against ``switch_sfdr``.
+     - The switch fault in ``signoff/lulsar.toml``.
+   * - S3
+     - At 0 V common mode at ss the tail node sits one weak-inversion Vsg
+       above ground, below the level at which the latch starts, so the pair
+       leaves saturation before the latch regenerates and the latch's own
+       mismatch reaches the input.
+     - serious
+     - As R8. The pre-latch regenerates about 0.25 V above ground.
+     - ``offset_cm_shift``. ``comp_speed`` prints the pair's source-drain
+       voltage at the pre-latch onset at 0 V.
+   * - S4
+     - ``comp_speed`` instantiated ``lulsar_cdac``, which is not a cell of
+       the comparator's own configuration.
+     - moderate
+     - Each input is loaded by kit cap_cmim units of the array's area and
+       its wiring estimate, and the one deck runs in both configurations.
+     - ``comp_resolve`` in ``signoff/lulsar.toml`` and
+       ``signoff/lulsar_comparator.toml``.
+   * - S5
+     - ``comp_speed`` applied ±0.6 mV about zero at reltol 1e-4, where
+       0.66 mV of numerical offset was measured at 0 V, so a comparator
+       with 0.7 mV of systematic offset would read as unresolved.
+     - moderate
+     - At each common mode the threshold is found in the same run at
+       reltol 2e-5, and ±0.6 mV is applied about it.
+     - ``comp_resolve``.
+   * - S6
+     - The comparator has no biased state for ``.noise``, the model holds
+       no offset against trim word, and ``[spice]`` options reach every
+       simulation, so KLU there would break ``.noise``.
+     - moderate
+     - A ``.noise`` fixture of the input pair biased at its tail current,
+       integrated over the measured integration time and labelled an
+       estimate. The trim step is measured at words -32 and +31. KLU only
+       in a transient deck's own options.
+     - The model bench and ``model_trim_noise``, both pending. ``comp_trim``
+       already prints ``trim_step_mv`` from words -32 and +31.
+   * - S7
+     - ``dnl`` runs at typical only, and a shift defined as the largest
+       change from 0.5 V passed offsets of 0, +0.8, +0.3 and -0.9 mV, which
+       give 0.87 LSB of DNL at codes 255 and 767 at ss.
+     - moderate
+     - ``offset_cm_shift`` is the largest minus the smallest offset over
+       five common modes. A row of the project's own holds the model's DNL
+       at three corners.
+     - ``offset_cm_shift``. ``dnl_corners`` is pending with the model.

@@ -12,7 +12,7 @@ XNC2 CLKI CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * tail switch
 * long channel: 1.3 to 2.3 uA over the corners with the tail node at 0.3 V,
 * which keeps the pair near weak inversion and the worst decision near 49 ns
-XMT TAIL CLKI VDD VDD sg13_lv_pmos w=0.3u l=6u
+XMT TAIL CLKI VDD VDD sg13_lv_pmos w=0.3u l=5u
 
 * input pair
 * W/L 34 for weak inversion at 0.5 uA a side; 4.2 um2 each for about 1.4 mV
@@ -78,22 +78,22 @@ XNT0 TB0 T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * and drain and source on an inverted trim bit: inverted (Cox) with the
 * driver at VDD, depleted with it at VSS. 0.27 um length sets about 0.39 mV
 * a step. A set bit depletes its units on XP, which raises the offset.
-XB0 TB0 XP TB0 VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
-XB1 TB1 XP TB1 VDD sg13_lv_pmos w=0.3u l=0.27u ng=2
-XB2 TB2 XP TB2 VDD sg13_lv_pmos w=0.6u l=0.27u ng=4
-XB3 TB3 XP TB3 VDD sg13_lv_pmos w=1.2u l=0.27u ng=8
-XB4 TB4 XP TB4 VDD sg13_lv_pmos w=2.4u l=0.27u ng=16
-XBD VDD XP VDD VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
+XB0 TB0 XP TB0 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XB1 TB1 XP TB1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=2
+XB2 TB2 XP TB2 VDD sg13_lv_pmos w=0.6u l=0.5u ng=4
+XB3 TB3 XP TB3 VDD sg13_lv_pmos w=1.2u l=0.5u ng=8
+XB4 TB4 XP TB4 VDD sg13_lv_pmos w=2.4u l=0.5u ng=16
+XBD VDD XP VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 * trim bank on XN, sign bit T5
 * The same six devices as on XP, all on T5, so that both nodes carry the same
 * 32 units at word 0 and the sign bit weighs exactly 32 units.
-XS0 TB5 XN TB5 VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
-XS1 TB5 XN TB5 VDD sg13_lv_pmos w=0.3u l=0.27u ng=2
-XS2 TB5 XN TB5 VDD sg13_lv_pmos w=0.6u l=0.27u ng=4
-XS3 TB5 XN TB5 VDD sg13_lv_pmos w=1.2u l=0.27u ng=8
-XS4 TB5 XN TB5 VDD sg13_lv_pmos w=2.4u l=0.27u ng=16
-XSD TB5 XN TB5 VDD sg13_lv_pmos w=0.15u l=0.27u ng=1
+XS0 TB5 XN TB5 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XS1 TB5 XN TB5 VDD sg13_lv_pmos w=0.3u l=0.5u ng=2
+XS2 TB5 XN TB5 VDD sg13_lv_pmos w=0.6u l=0.5u ng=4
+XS3 TB5 XN TB5 VDD sg13_lv_pmos w=1.2u l=0.5u ng=8
+XS4 TB5 XN TB5 VDD sg13_lv_pmos w=2.4u l=0.5u ng=16
+XSD TB5 XN TB5 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 * latch buffers
 * Keep the SR latch off the latch nodes. Its input capacitance depends on the
@@ -120,12 +120,4 @@ XPS4 OUTN OUTP SP2 VDD sg13_lv_pmos w=0.6u l=0.13u
 XNS3 OUTN SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XNS4 OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* wire load estimates, until the cell is drawn
-XWIP INP VSS cparasitic c=2f
-XWIN INN VSS cparasitic c=2f
-XWXP XP VSS cparasitic c=1.5f
-XWXN XN VSS cparasitic c=1.5f
-XWLP LP VSS cparasitic c=1.5f
-XWLN LN VSS cparasitic c=1.5f
-XWCK CLKI VSS cparasitic c=3f
 .ends
