@@ -10,8 +10,9 @@ XPC2 CLKI CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNC2 CLKI CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * tail switch
-* long channel: 1.3 to 2.3 uA over the corners with the tail node at 0.3 V,
-* which keeps the pair near weak inversion and the worst decision near 49 ns
+* long channel keeps the pair near weak inversion; at 3 um the trim weight
+* moved by 5% over common mode at ff, at 6 um the drawn cell took over 120 ns
+* to decide at ss, 1.08 V and -10 C
 XMT TAIL CLKI VDD VDD sg13_lv_pmos w=0.3u l=5u
 
 * input pair
@@ -29,7 +30,7 @@ XM2 XN INN TAIL VDD sg13_lv_pmos w=12u l=0.35u ng=4
 * 0.5 um2 each keeps its share of the untrimmed offset near 0.8 mV.
 XM7 XP XN PRE_FOOT VSS sg13_lv_nmos w=1u l=0.5u
 XM8 XN XP PRE_FOOT VSS sg13_lv_nmos w=1u l=0.5u
-* released 40 to 44 ns after the clock falls, so that the losing side stops
+* released 40 to 60 ns after the clock falls, so that the losing side stops
 * holding the tail current and the tail node can rise to finish the latch
 XMF PRE_FOOT PRE_ENABLE VSS VSS sg13_lv_nmos w=1u l=0.13u
 
@@ -74,10 +75,10 @@ XPT0 TB0 T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNT0 TB0 T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * trim bank on XP, bits T4..T0
-* A unit is one 0.15 x 0.27 um PMOS finger with its gate on the pair drain
+* A unit is one 0.15 x 0.5 um PMOS finger with its gate on the pair drain
 * and drain and source on an inverted trim bit: inverted (Cox) with the
-* driver at VDD, depleted with it at VSS. 0.27 um length sets about 0.39 mV
-* a step. A set bit depletes its units on XP, which raises the offset.
+* driver at VDD, depleted with it at VSS. 0.5 um length sets about 0.4 mV
+* a step on the drawn cell. A set bit depletes its units on XP, which raises the offset.
 XB0 TB0 XP TB0 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 XB1 TB1 XP TB1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=2
 XB2 TB2 XP TB2 VDD sg13_lv_pmos w=0.6u l=0.5u ng=4
