@@ -3,7 +3,6 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/lulsar_sar_cosim.so
 SAR_RTL   := rtl/lulsar_sar_cosim.sv rtl/lulsar_sar.sv
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_RUN := build/signoff/lulsar.sim.adc_dc/spec/adc_dc/tt_1p20_27
 
 .PHONY: all cosim cdac check-cdac pytest signoff test codes clean
@@ -40,12 +39,20 @@ build/layout/lulsar_comparator.gds: layout/draw_comparator.py
 pytest: cosim
 	python3 -m pytest -q tests
 
-# Run every sign-off configuration whole
-signoff: cosim check-cdac
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+# Run both sign-off configurations whole
+# The comparator's configuration (DRC, LVS, extraction, comp_speed, its layout
+# fault) runs on two cores beside the converter's, which takes the other six.
+signoff: cosim check-cdac layout
+	@mkdir -p build
+	@echo "== signoff run signoff/lulsar_comparator.toml, beside the converter"
+	@status=0; \
+	signoff run signoff/lulsar_comparator.toml -j 2 > build/signoff-comparator.log 2>&1 & comparator=$$!; \
+	echo "== signoff run signoff/lulsar.toml"; \
+	signoff run signoff/lulsar.toml -j 6 || status=1; \
+	wait $$comparator || status=1; \
+	echo "== signoff run signoff/lulsar_comparator.toml"; \
+	cat build/signoff-comparator.log; \
+	exit $$status
 
 test: pytest signoff
 	@echo "== signoff/pending"

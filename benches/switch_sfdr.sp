@@ -48,14 +48,17 @@ foreach side p n
   save v(xboot{$side}.track) v(xboot{$side}.hold_late)
 end
 
-tran 1n 646u 0 10n uic
+tran 1n 654u 0 10n uic
 
-* record one held sample 1 us into each hold, skipping the first conversion
+* read each held sample at its LSB decision, skipping the first conversion
+* The LSB is decided in the low half of P11, 9.5 to 10 clock cycles after the
+* sampling edge at 4.6677 us, so each sample is read 8.3 us after its edge,
+* just before the next track, and carries the droop of a whole conversion.
 let held = v(topp) - v(topn)
 let count = 0
 let k = 1
 while k <= 64
-  let at_time = 5.668e-6 + k * 10e-6
+  let at_time = 4.6677e-6 + 8.3e-6 + k * 10e-6
   let sample_value = 1e99
   meas tran sample_value find held at=$&at_time
   if sample_value > 1e98

@@ -19,6 +19,9 @@ from lulsar.ngspice import NgspiceError, Session  # noqa: E402
 COSIM_LIBRARY = os.path.join(ROOT, "build", "cosim", "lulsar_sar_cosim.so")
 DECK_NAME = "trim_pins.sp"
 OUTPUT_STEP = 10e-9
+# Limit the step during regeneration, as adc_dc does, so that the kit's
+# models converge on every decision whatever the input does
+MAX_STEP = 2e-9
 
 # The differential input offset comes from the row's offset_mv parameter,
 # one run for each. The row's two offsets lie about half a step inside the
@@ -143,7 +146,7 @@ def converter_words(run_dir, vdd, timing, offsets):
     try:
         session.command("set num_threads=1", "set norefvalue")
         run = PausedTransient(session, OUTPUT_STEP, timing.end(conversions),
-                              SEARCH_VECTORS)
+                              SEARCH_VECTORS, MAX_STEP)
         search = ConverterSearch(run, vdd, timing, report=say)
         for offset_mv in offsets:
             print(f"converter, input offset {offset_mv:+.2f} mV from conversion "

@@ -94,10 +94,11 @@ class PausedTransient:
     next timepoint, so a pin can be set between two conversions.
     """
 
-    def __init__(self, session, step, end, vectors):
+    def __init__(self, session, step, end, vectors, max_step=None):
         self.session = session
         self.step = step
         self.end = end
+        self.max_step = max_step
         self.vectors = list(vectors)
         self.started = False
         self.now = 0.0
@@ -111,7 +112,11 @@ class PausedTransient:
 
         # Pause at the stop, then remove it, because a met stop fires again
         # at every later timepoint
-        start = "resume" if self.started else f"tran {self.step:.4e} {self.end:.6e}"
+        start = f"tran {self.step:.4e} {self.end:.6e}"
+        if self.max_step:
+            start += f" 0 {self.max_step:.4e}"
+        if self.started:
+            start = "resume"
         reply = self.session.command(f"stop when time > {when:.9e}", start)
         self.started = True
         self.session.command(f"delete {stop_number(reply)}")

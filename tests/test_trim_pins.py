@@ -227,6 +227,20 @@ def test_altered_source_takes_effect_at_the_next_timepoint(tmp_path):
             run.run_to(2e-6)
 
 
+def test_maximum_step_limits_the_timepoints(tmp_path):
+    deck = os.path.join(CASES, "trim_pins_rc.sp")
+    counts = {}
+    for max_step in (None, 2e-9):
+        with Session(deck, str(tmp_path)) as session:
+            run = PausedTransient(session, 10e-9, 1e-6, ["v(b)"], max_step)
+            run.run_to(500e-9)
+            session.command("let points = length(time)")
+            counts[max_step] = session.scalars("points")["points"]
+    print(f"timepoints to 500 ns: {counts}")
+    assert counts[2e-9] >= 250
+    assert counts[2e-9] > 2 * counts[None]
+
+
 def test_bench_fails_without_the_logic_library(tmp_path, monkeypatch, capsys):
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import trim_pins
