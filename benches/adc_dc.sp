@@ -93,11 +93,17 @@ XL0 dout0 0 cparasitic c=2f
 XLR drdy 0 cparasitic c=2f
 
 * Start from zero with uic, since the supplies ramp from zero and an operating
-* point would leave the SR latch wherever the solver fell.
-.tran 10n {tend} uic
+* point would leave the SR latch wherever the solver fell. Keep the step at
+* 2 ns: with the default 10 ns the kit's models failed to converge during a
+* decision at ss_1p08_m10 and ff_1p32_70 ("timestep too small").
+.tran 10n {tend} 0 2n uic
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit.
+* Set it to 2, which takes a sixth fewer steps and gives the same codes at
+* typical. At 7 the code of the +0.95 V input changes.
+set xtrtol=2
 save v(inp_src) v(inn_src) v(rst_n) v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvdd) i(vvref) v(vdd_src) v(vref_src)
 run

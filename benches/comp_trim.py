@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -356,6 +357,9 @@ def run(raw_only, full_array):
         print(f"{bench.decisions} decisions, {bench.retries} retried",
               flush=True)
         code = bench.close()
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.0f} s",
+              flush=True)
     if code != 0:
         raise NgspiceError(f"ngspice exited with {code}")
 

@@ -17,30 +17,35 @@ lulsar is a 10-bit, 100 kS/s fully differential successive-approximation ADC har
                                                     SAMPLE ---------+-------------+
 ```
 
-Bootstrapped NMOS switches sample the inputs onto the top plates of two binary-weighted cap_cmim arrays whose bottom plates rest at VREF. After each decision only the array on the higher side moves one capacitor from VREF to ground (monotonic switching), so the comparator common mode falls from 0.5 V towards 0 V and a PMOS-input latch serves as the comparator. Its offset is trimmed by a signed 6-bit bank of MOS capacitors on the latch nodes, set from the TRIM pins. The SAR logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
+Bootstrapped NMOS switches sample the inputs onto the top plates of two binary-weighted cap_cmim arrays whose bottom plates rest at VREF. After each decision only the array on the higher side moves one capacitor from VREF to ground (monotonic switching), so the comparator common mode falls from 0.5 V towards 0 V and a PMOS-input latch serves as the comparator. A cross-coupled NMOS pre-latch on the input pair's drains takes each decision while the pair is still in saturation, even at 0 V common mode, so the comparator's offset holds over the conversion. Its offset is trimmed by a signed 6-bit bank of MOS capacitors on the pair's drains, driven from the TRIM pins through buffers on the comparator's own rails. The comparator is drawn, and every bench simulates its extracted netlist. The SAR logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), because no block is drawn yet. They were printed by one run of `signoff run signoff/lulsar.toml --only spec` on the sources of this revision, and CI prints them again on every run. The limits are the specification's.
+The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". The figures were printed by one run of `make signoff` on the sources of this revision, except those of `adc_dc`, which come from `signoff sim signoff/lulsar.toml adc_dc` at each corner with its final deck (the sign-off run used the deck before its step was limited to 2 ns, and it stopped at ss_1p08_m10 and ff_1p32_70, `doc/failures/moving-input-timestep.md`). CI prints them again on every run. The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Source |
 |---|---|---|---|---|---|
-| function_typical: code error, 16 DC inputs over ±0.95 V, after best-fit offset and gain | ±2 LSB | ±0.44 | | | schematic |
-| dc_linearity: the same at every corner | ±2 LSB | ±0.44 | ±0.44 | ±0.53 | schematic |
-| offset_trimmed: residual offset over supply and temperature, 30 seeds | ±1.5 mV | -0.90 to +0.33 | -0.73 to +0.48 | -0.80 to +0.33 | schematic |
-| comp_resolve: decision time for ±0.6 mV, common mode 0.5 to 0 V | 200 ns | 29.4 | 49.0 | 23.7 | schematic |
-| switch_sfdr: SFDR of the sampled 1.9 Vpp sine | 66 dB min | 104.9 | 102.0 | 96.0 | schematic |
-| power_analog: VDD and VREF power at 100 kS/s | 12 uW | 0.76 | | | schematic |
-| trim_pins: word through the pins minus word on the comparator alone | ±1 | 0 | | | schematic |
-| offset_sigma_untrimmed (reported), 30 seeds | | 1.54 mV | 1.49 mV | 1.62 mV | schematic |
-| gain_error (reported) | | 0.68% | 0.68% | 0.73% | schematic |
-| full scale from the fit (reported by `adc_dc`) | | ±0.993 V | ±0.993 V | ±0.993 V | schematic |
+| function_typical: code error, 16 DC inputs over ±0.95 V, after best-fit offset and gain | ±2 LSB | -0.37 to +0.33 | | | extracted comparator |
+| dc_linearity: the same at every corner | ±2 LSB | -0.37 to +0.33 | -0.44 to +0.49 | -0.54 to +0.51 | extracted comparator |
+| offset_trimmed: residual offset over supply and temperature, 30 seeds | ±1.5 mV | -0.69 to +0.33 | -0.88 to +0.33 | -0.90 to +0.61 | extracted |
+| offset_cm_shift (own): trimmed offset over common mode 0.5 to 0 V, largest minus smallest, 30 seeds | 1.0 mV | 0.10 | 0.48 | 0.10 | extracted |
+| comp_resolve: decision time for ±0.6 mV about the threshold, common mode 0.5 to 0 V | 200 ns | 56 to 76 | 75 to 109 | 52 to 76 | extracted |
+| switch_sfdr: SFDR of the sampled 1.9 Vpp sine, read at the LSB decision | 66 dB min | 102.3 | 101.6 | 73.5 | schematic |
+| power_analog: VDD and VREF power at 100 kS/s | 12 uW | 1.31 | | | extracted comparator |
+| trim_pins (own): word through the pins minus word on the comparator alone | ±1 | 0 | | | extracted comparator |
+| offset_sigma_untrimmed (reported), 30 seeds | | 1.57 mV | 1.55 mV | 1.60 mV | extracted |
+| gain_error (reported) | | 0.74% | 0.68% | 0.77% | extracted comparator |
+| full scale from the fit (reported by `adc_dc`) | | ±0.993 V | ±0.993 V | ±0.992 V | extracted comparator |
 | sndr, sndr_stretch, dnl, model_agreement | 55 dB, 58 dB, ±0.8 LSB, ±1 LSB | not built | | | model |
 | power_logic, logic_bench, logic_reset, logic slack and routing | | not built | | | flow, RTL |
 
-The `switch_sfdr` figures come from `signoff sim signoff/lulsar.toml switch_sfdr` at each corner, run after its deck was changed to write the SAMPLE edges out point by point (`doc/failures/switch-sfdr-timestep.md`). Every device of the switch stays within 1.45 V (1.38 V at ff_1p32_70). The switch misses its hold-leakage budget: 1.41 nA at ff_1p32_70 with 1 V across, against 0.4 nA, or about 0.8 LSB of droop over a conversion (`doc/failures/bootstrap-hold-leakage.md`). The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
+The comparator's own configuration, `signoff/lulsar_comparator.toml`, signs off with DRC clean, an LVS match, comp_resolve on the extracted netlist at the three corners as above, the planted layout fault caught, and two of the kit's rules measured by `benches/layout_rules.py` on the drawn cell: the farthest N+ point outside a well lies 2.6 um from a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide line is 0.35 um more than the kit asks. The cell measures 34.8 x 37.6 um (1310 um2).
 
-The comparator offset moves with the common mode more than planned. Over 0.5 to 0 V the trimmed offsets of the 30 samples at typical span -2.8 to +2.0 mV, against a budget of 0.5 mV of change (`doc/comparator.md`). No row judges this on transistors, but the model's DNL and SNDR will.
+![Comparator layout](doc/comparator_layout.png)
+
+The extracted wiring adds 18.5 fF to each pair drain (XP, XN) and 8.3 fF to each latch node (LP, LN), against 1.5 fF a node in the schematic's old estimates. The trim step on the extracted cell is 0.40 mV at typical (0.395 mV at ss and 0.40 mV at ff, 27 C and 1.2 V), and it changes by 2.7%, 2.3% and 3.3% between 0.5 V and 0 V common mode. Every device of the switch stays within 1.45 V. The switch misses its hold-leakage budget (`doc/failures/bootstrap-hold-leakage.md`), which now shows in switch_sfdr at ff_1p32_70, still 7.5 dB above the limit. The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
+
+Three budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner, because the comparator's pre-latch is released 40 to 60 ns after the clock falls. The comparator takes 0.76 pJ a decision at typical and 2.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. `adc_dc` costs more than its 6 CPU-minutes a run.
 
 ## Ports
 
@@ -68,15 +73,19 @@ In reset SAMPLE is low, so the bootstrap capacitors charge, the comparator is he
 | `lulsar_bootstrap` | `spice/lulsar_bootstrap.sp` | constant-Vgs NMOS switch, cap_cmim boost capacitor, its clock inverters |
 | `lulsar_cdac` | `spice/lulsar_cdac.sp` | one side's array, 256 to 1 units of 3 x 3 um cap_cmim and a dummy unit, each unit its own instance (generated by `scripts/gen_cdac.py`) |
 | `lulsar_dac_driver` | `spice/lulsar_dac_driver.sp` | one side's nine bottom-plate drivers between VREF and VSS, sized per bit, and the dummy's tie to VREF |
-| `lulsar_comparator` | `spice/lulsar_comparator.sp` | PMOS-input latch with a current-limiting clocked tail, NOR SR latch, trim bank, clock buffer |
+| `lulsar_comparator` | `spice/lulsar_comparator.sp`, drawn by `layout/draw_comparator.py` | PMOS-input pair with a current-limiting clocked tail, NMOS pre-latch with a delayed release, latch, NOR SR latch, trim bank and its drivers, clock buffer |
 | `lulsar_adc` | `spice/lulsar_adc.sp` | top level: the blocks above, the logic as a d_cosim instance with its bridges, and the kit's sg13g2 cells at the logic boundary |
 | `lulsar_sar` | `rtl/lulsar_sar.sv` | SAR logic, with `rtl/lulsar_sar_cosim.sv` as its d_cosim wrapper |
 
-No feedback amplifier and no self-biased block is in the design, so no stability or start-up row applies. The comparator tail is a clocked switch that sets its own current.
+No feedback amplifier and no self-biased block is in the design, so no stability or start-up row applies. The comparator tail is a clocked switch that sets its own current, and the pre-latch release is a delayed copy of the comparator clock.
 
 ## Getting started
 
-You need the `signoff` command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+You need the `signoff` command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, KLayout's Python module, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner, runs DRC, LVS and extraction on the drawn comparator, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Draw the comparator into `build/layout/lulsar_comparator.gds`:
+
+    make layout
 
 Run the converter at typical and print its codes:
 
@@ -86,7 +95,9 @@ Run the tests, which is what CI runs:
 
     make test
 
-`make test` builds the Verilator library of the logic, checks the generated array netlist against its generator, runs the pytest suite, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`, the list of figures and parts that are not met or not built yet. To run one bench at one corner while you work, use `signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27`.
+`make test` builds the Verilator library of the logic, checks the generated array netlist against its generator, draws the comparator, runs the pytest suite, runs `signoff run` whole on `signoff/lulsar.toml` and, beside it on two cores, on `signoff/lulsar_comparator.toml`, and prints `signoff/pending`, the list of figures and parts that are not met or not built yet. To run one bench at one corner while you work, use `signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27`.
+
+`make crossings` runs the shortest bench of each block once at the crossings of the supply and temperature ranges, and at skewed and passive corners, outside CI (`doc/crossings.md`).
 
 ## Benches
 
@@ -94,19 +105,25 @@ Every bench feeds its signals through a real source impedance with real edges (5
 
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
-| `comp_speed` | deck | decision time for ±0.6 mV at common modes 0.5 to 0 V, inputs on the DAC top plates; energy a decision, input capacitance | comp_resolve | 16 s at tt_1p20_27, 13 s at ss_1p08_m10 |
-| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at common modes 0.5 to 0 V, trim step | offset_trimmed, offset_sigma_untrimmed | 18 to 25 s, 22.7 s on average over 30 samples at tt_1p20_27 |
-| `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load; peak device voltages in the switch | switch_sfdr | 79 to 84 s |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 10.9 min at tt_1p20_27 |
-| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, for words +21 and -22 | trim_pins (own row) | 8.2 min at tt_1p20_27 |
+| `comp_speed` | deck | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and its wiring estimate; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations) | 70 s at tt_1p20_27 |
+| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | COMP_TRIM_CPU |
+| `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr | 69 s at tt_1p20_27 |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | about 12 min at tt_1p20_27 |
+| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 277 s a run at tt_1p20_27 |
+| `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator configuration) | seconds |
+| `adc_sine` | deck with d_cosim, `make crossings` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up | none, recorded in `doc/crossings.md` | about 7 min |
 
-`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and 87% of its time goes to evaluating about 400 transistors.
+`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster. The CPU times above were measured with `/usr/bin/time` on a machine loaded by other runs, so read them as ±10%.
 
-The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/`.
+CI_WALL_PLACEHOLDER
+
+The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/layout_rules.py`) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
 
 ## Documents
 
-- `doc/design_review.rst` lists the faults found in the plan, their fixes and what covers them.
+- `doc/comparator.md` describes the comparator, its trim and its layout.
+- `doc/design_review.rst` lists the faults found in the plan and in the first cut, their fixes and what covers them.
+- `doc/crossings.md` records the runs at the crossings of the ranges.
 - `doc/failures/` keeps a short note on each design failure, with its cause and fix.
 
 ## References
