@@ -173,8 +173,10 @@ reviewed for failures between its parts, which gave S1 to S7.
        LSB is decided 7.9 us after the sampling edge, so about 0.8 LSB of
        signal-dependent droop at ff and 70 C went uncounted.
      - moderate
-     - Each sample is read at the instant of the LSB decision.
-     - ``switch_sfdr`` at every corner.
+     - Each sample is read at the instant of the LSB decision, 8.3 us after
+       its sampling edge.
+     - ``switch_sfdr`` at every corner: 73.5 dB at ff_1p32_70, against
+       96.0 dB when read 1 us into the hold.
    * - R11
      - ``comp_speed`` included the kit's cells by one machine's absolute
        path, and CI, two benches and a test fell back to that path when
@@ -195,6 +197,8 @@ reviewed for failures between its parts, which gave S1 to S7.
        parameter), and the comparator's configuration runs beside the
        converter's. ``adc_dc`` is brought towards 6 CPU-minutes.
      - The CI wall time and each bench's CPU time in the README.
+       ``adc_dc`` still takes more than 6 CPU-minutes: deck options saved
+       11%, and the step limit of R12 costs more than that.
    * - S2
      - Once the comparator is drawn every bench simulates its extracted
        netlist, so a slip planted in ``spice/lulsar_comparator.sp`` leaves
@@ -248,3 +252,15 @@ reviewed for failures between its parts, which gave S1 to S7.
        five common modes. A row of the project's own holds the model's DNL
        at three corners.
      - ``offset_cm_shift``. ``dnl_corners`` is pending with the model.
+   * - R12
+     - The transistor converter driven by a near-full-scale sine stopped with
+       "timestep too small" during a decision at ss_1p08_m10, and later the
+       16 DC inputs of ``adc_dc`` stopped the same way at ss_1p08_m10 and
+       ff_1p32_70. The kit's models failed to converge on a step that had
+       grown too long for a regenerating latch.
+     - moderate
+     - The converter decks limit the step to 2 ns, and ``comp_speed`` to
+       1 ns (``doc/failures/moving-input-timestep.md``).
+     - ``adc_dc`` at every corner, and six conversions of a sine
+       (``benches/adc_sine.sp``) at every corner and crossing in
+       ``doc/crossings.md``.

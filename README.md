@@ -106,9 +106,9 @@ Every bench feeds its signals through a real source impedance with real edges (5
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
 | `comp_speed` | deck | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and its wiring estimate; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations) | 70 s at tt_1p20_27 |
-| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | COMP_TRIM_CPU |
+| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 70 s at tt_1p20_27 (95 decisions) |
 | `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr | 69 s at tt_1p20_27 |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | about 12 min at tt_1p20_27 |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 12 min (722 s) at tt_1p20_27 before the 2 ns step limit, which adds about a third |
 | `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 277 s a run at tt_1p20_27 |
 | `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator configuration) | seconds |
 | `adc_sine` | deck with d_cosim, `make crossings` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up | none, recorded in `doc/crossings.md` | about 7 min |
