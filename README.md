@@ -21,7 +21,7 @@ Bootstrapped NMOS switches sample the inputs onto the top plates of two binary-w
 
 ## Results
 
-The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". The figures were printed by one run of `make signoff` on the sources of this revision, except those of `adc_dc`, which come from `signoff sim signoff/lulsar.toml adc_dc` at each corner with its final deck (the sign-off run used the deck before its step was limited to 2 ns, and it stopped at ss_1p08_m10 and ff_1p32_70, `doc/failures/moving-input-timestep.md`). CI prints them again on every run. The limits are the specification's, except the rows marked as the project's own.
+The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". The figures were printed by one run of `.ci/run` on a clean clone of the sources of this revision (their `make test`), and CI prints them again on every run. The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Source |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The comparator's own configuration, `signoff/lulsar_comparator.toml`, signs off 
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The extracted wiring adds 18.5 fF to each pair drain (XP, XN) and 8.3 fF to each latch node (LP, LN), against 1.5 fF a node in the schematic's old estimates. The trim step on the extracted cell is 0.40 mV at typical (0.395 mV at ss and 0.40 mV at ff, 27 C and 1.2 V), and it changes by 2.7%, 2.3% and 3.3% between 0.5 V and 0 V common mode. Every device of the switch stays within 1.45 V. The switch misses its hold-leakage budget (`doc/failures/bootstrap-hold-leakage.md`), which now shows in switch_sfdr at ff_1p32_70, still 7.5 dB above the limit. The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
+The extracted wiring adds 20.0 fF to XP, 19.7 fF to XN, 8.3 fF to LP and 8.2 fF to LN, against 1.5 fF a node in the schematic's old estimates. The trim step on the extracted cell is 0.40 mV at typical (0.395 mV at ss and 0.40 mV at ff, 27 C and 1.2 V), and it changes by 2.7%, 2.3% and 3.3% between 0.5 V and 0 V common mode. Every device of the switch stays within 1.45 V. The switch misses its hold-leakage budget (`doc/failures/bootstrap-hold-leakage.md`), which now shows in switch_sfdr at ff_1p32_70, still 7.5 dB above the limit. The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
 
 Three budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner, because the comparator's pre-latch is released 40 to 60 ns after the clock falls. The comparator takes 0.76 pJ a decision at typical and 2.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. `adc_dc` costs more than its 6 CPU-minutes a run.
 
@@ -106,16 +106,16 @@ Every bench feeds its signals through a real source impedance with real edges (5
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
 | `comp_speed` | deck | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and its wiring estimate; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations) | 70 s at tt_1p20_27 |
-| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 70 s at tt_1p20_27 (95 decisions) |
+| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 66 s on average over the 90 runs of CI (95 decisions at tt_1p20_27) |
 | `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr | 69 s at tt_1p20_27 |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 12 min (722 s) at tt_1p20_27 before the 2 ns step limit, which adds about a third |
-| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 277 s a run at tt_1p20_27 |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 15 min a run in CI (722 s at tt_1p20_27 before the 2 ns step limit) |
+| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 407 and 421 s in CI |
 | `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator configuration) | seconds |
 | `adc_sine` | deck with d_cosim, `make crossings` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up | none, recorded in `doc/crossings.md` | about 7 min |
 
-`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster. The CPU times above were measured with `/usr/bin/time` on a machine loaded by other runs, so read them as ±10%.
+`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`). The CPU times of `comp_speed` and `switch_sfdr` were measured with `/usr/bin/time` on a machine loaded by other runs, so read them as ±10%. Those of `comp_trim` and `trim_pins` are the ngspice CPU time that the benches print, and that of `adc_dc` is the wall time of each run in CI, where every run has a core of its own.
 
-CI_WALL_PLACEHOLDER
+`.ci/run` on a clean clone of this revision took 39 minutes on 8 cores, with an empty HOME. The converter's spec runs took 32 minutes (3 `adc_dc`, 90 `comp_trim`, 3 `comp_speed`, 3 `switch_sfdr` and 2 `trim_pins` runs on six cores) and its fault phase 6.7 minutes (the switch fault's 3 `switch_sfdr` runs and the reversed TRIM pins' 2 `trim_pins` runs), while the comparator's configuration ran beside them on two cores (DRC 96 s, its spec 156 s). The build and pytest take under a minute.
 
 The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/layout_rules.py`) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
 

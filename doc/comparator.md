@@ -35,7 +35,7 @@ The cell is drawn by `layout/draw_comparator.py` from the kit's PCells and measu
 
 ![Comparator layout](comparator_layout.png)
 
-The extracted wiring adds about 18.5 fF to XP and XN each and about 8 fF to LP and LN, against the 1.5 fF a node that the schematic once estimated. That capacitance halved the trim step, so the trim units were lengthened from 0.27 to 0.5 um, and slowed the integration, so the tail switch was shortened from 6 to 5 um.
+The extracted wiring adds about 20 fF to XP and XN each and about 8 fF to LP and LN, against the 1.5 fF a node that the schematic once estimated. That capacitance halved the trim step, so the trim units were lengthened from 0.27 to 0.5 um, and slowed the integration, so the tail switch was shortened from 6 to 5 um.
 
 ## Testbenches
 
