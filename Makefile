@@ -2,12 +2,12 @@
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/lulsar_sar_cosim.so
-SAR_RTL   := rtl/lulsar_sar_cosim.sv rtl/lulsar_sar.sv
+SAR_RTL   := rtl/lulsar_sar_cosim.sv rtl/lulsar_sar.sv rtl/lulsar_clock_gate.sv
 TYPICAL_RUN := build/signoff/lulsar.sim.adc_dc/spec/adc_dc/tt_1p20_27
 
-.PHONY: all cosim cdac check-cdac pytest signoff test codes clean
+.PHONY: all cosim model cdac check-cdac pytest signoff test codes clean
 
-all: cosim check-cdac
+all: cosim model check-cdac
 
 cosim: $(COSIM_LIB)
 
@@ -20,6 +20,23 @@ $(COSIM_LIB): $(SAR_RTL)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module lulsar_sar_cosim $(abspath $(SAR_RTL)) </dev/null
 	mv $(COSIM_DIR)/.so $@
+
+# Build the model testbench
+# Verilator runs the 80000 conversions of a model run in about a second, where
+# Icarus takes half a minute.
+MODEL_DIR := build/model
+MODEL_BIN := $(MODEL_DIR)/model_tb
+MODEL_SRC := benches/model_tb.sv model/lulsar_model.sv $(filter-out rtl/lulsar_sar_cosim.sv,$(SAR_RTL))
+
+model: $(MODEL_BIN)
+
+$(MODEL_BIN): $(MODEL_SRC)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style \
+	    --top-module model_tb -Mdir $(MODEL_DIR)/obj -o ../model_tb $(MODEL_SRC) >$(MODEL_DIR)/build.log 2>&1 \
+	    || { tail -40 $(MODEL_DIR)/build.log; exit 1; }
+	@echo "built $@"
 
 # Regenerate the capacitor array
 cdac:
@@ -36,19 +53,20 @@ layout: build/layout/lulsar_comparator.gds
 build/layout/lulsar_comparator.gds: layout/draw_comparator.py
 	python3 layout/draw_comparator.py -o $@
 
-pytest: cosim
+pytest: cosim model
 	python3 -m pytest -q tests
 
 # Run both sign-off configurations whole
-# The comparator's configuration (DRC, LVS, extraction, comp_speed, its layout
-# fault) runs on two cores beside the converter's, which takes the other six.
-signoff: cosim check-cdac layout
+# The comparator's configuration (DRC on one thread, LVS, extraction,
+# comp_speed, its layout fault) runs on one core beside the converter's, which
+# takes all eight: the converter's four faults then get two cores each.
+signoff: cosim model check-cdac layout
 	@mkdir -p build
 	@echo "== signoff run signoff/lulsar_comparator.toml, beside the converter"
 	@status=0; \
-	signoff run signoff/lulsar_comparator.toml -j 2 > build/signoff-comparator.log 2>&1 & comparator=$$!; \
+	signoff run signoff/lulsar_comparator.toml -j 1 > build/signoff-comparator.log 2>&1 & comparator=$$!; \
 	echo "== signoff run signoff/lulsar.toml"; \
-	signoff run signoff/lulsar.toml -j 6 || status=1; \
+	signoff run signoff/lulsar.toml -j 8 || status=1; \
 	wait $$comparator || status=1; \
 	echo "== signoff run signoff/lulsar_comparator.toml"; \
 	cat build/signoff-comparator.log; \
@@ -78,3 +96,13 @@ crossings: cosim
 	    echo "== crossings: $$bench"; \
 	    signoff sim $(CROSSINGS_CONFIG) $$bench -j 2 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Plot the datasheet's curves and write the long model records from the last
+# sign-off run, outside CI
+.PHONY: datasheet model-records
+datasheet:
+	python3 scripts/plot_datasheet.py build/signoff/lulsar/spec -o doc
+	python3 layout/plot_layout.py build/layout/lulsar_comparator.gds -o doc/comparator_layout.png
+
+model-records: model
+	python3 scripts/model_records.py build/signoff/lulsar/spec -o doc/model_records.md

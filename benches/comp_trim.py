@@ -28,6 +28,9 @@ NEAR_BRACKET_MV = 0.2
 CM_BRACKET_MV = 0.4
 FAR_BRACKET_MV = 0.8
 STEP_BRACKET_MV = 2.0
+# The step is the change over 63 words, so 0.2 mV at each end is 0.003 mV
+# of step
+STEP_RESOLUTION_MV = 0.2
 NOMINAL_STEP_MV = 0.42
 
 # ngspice is noiseless in transient, so one vote decides each trial word.
@@ -263,11 +266,11 @@ def say(text):
     print(f"  {text}", flush=True)
 
 
-def measure_offset(bench, cm, guess_mv, bracket_mv):
+def measure_offset(bench, cm, guess_mv, bracket_mv, resolution_mv=RESOLUTION_MV):
     """Bisect the differential input at which the decision flips, in mV."""
     return trim.find_threshold(
         lambda mv: bench.decide(cm, mv * 1e-3),
-        guess_mv - bracket_mv, guess_mv + bracket_mv, RESOLUTION_MV,
+        guess_mv - bracket_mv, guess_mv + bracket_mv, resolution_mv,
         report=say)
 
 
@@ -344,7 +347,8 @@ def run(raw_only, full_array):
                       flush=True)
                 bench.configure(word=end_word)
                 ends[end_word] = measure_offset(bench, cm,
-                                                raw + slope * end_word, bracket)
+                                                raw + slope * end_word, bracket,
+                                                STEP_RESOLUTION_MV)
             low, high = STEP_WORDS
             steps[cm] = (ends[high] - ends[low]) / (high - low)
             print(f"range {ends[low]:+.3f} mV at word {low:+d} to "

@@ -27,7 +27,9 @@ First review
      - Parasitic at most 3% of the array at typical and 4% at cap bcs,
        comparator input, switch and wiring included.
      - ``adc_dc`` prints ``full_scale_v`` and judges ``dc_linearity`` and
-       ``function_typical`` at every corner. The model's SNDR is pending.
+       ``function_typical`` at every corner. The model bench measures each
+       side's parasitic (0.70% at typical) and judges ``sndr`` at 30 seeds
+       and three corners.
    * - R2
      - With SAMPLE high in reset the bootstrap capacitor never charges, the
        first conversion sees a switch with no gate drive and reads mid-scale.
@@ -36,8 +38,9 @@ First review
        a whole conversion, a mid-conversion reset abandons its conversion.
      - ``adc_dc`` starts from a supply ramp and a long reset and has a reset
        in conversion 9; ``lulsar.dcfit`` rejects a DRDY after a cut
-       conversion and judges every completed one. The Icarus test in
-       ``tests/test_logic.py`` checks the reset sequence.
+       conversion and judges every completed one. The ``logic`` bench
+       checks the reset sequence around the model (``logic_bench``) and
+       counts unknown outputs after reset in Icarus (``logic_reset``).
    * - R3
      - A capacitor imbalance on the latch nodes is worth (ΔC/C)(I/gm) at the
        input. In strong inversion I/gm doubles as the common mode falls, so a
@@ -46,7 +49,8 @@ First review
      - Input pair in weak inversion at every common mode and corner, trim
        weight within ±10% over common mode.
      - ``comp_trim`` prints ``trimmed_offset_cm_mv`` at 0.5, 0.25, 0.1 and
-       0 V. The model's DNL over 30 seeds is pending.
+       0 V. ``dnl`` and ``dnl_corners`` judge the model's DNL over 30
+       seeds with the offset table of each seed.
    * - R4
      - With 3 mV of untrimmed sigma the worst of 30 seeds needs 7 mV of
        correction, and the n·kT/q drift of the trim weight leaves 1.4 mV.
@@ -101,7 +105,9 @@ Second review
      - Each model run first finds the word at 27 C and 1.2 V with the inputs
        at 0.5 V, as ``comp_trim`` does, and holds it while it measures the
        offset table at its own corner.
-     - Not built yet: the model bench is pending.
+     - ``benches/model.py`` runs the transistor search before it measures
+       the table, in that order in every run (``trim_word_transistor``, then
+       ``offset_cm_mv``).
    * - C2
      - A single decision per search step is right in a silent transient, but
        on silicon 0.35 mV rms of comparator noise, about one trim step, can
@@ -110,7 +116,9 @@ Second review
      - The production search decides each step by a majority of 63
        decisions.
      - ``tests/test_trim.py`` runs the search on a comparator with seeded
-       noise. The run on the model with its noise is pending with the model.
+       noise. The model bench runs the same search with 63 votes a step on
+       the model with its comparator noise, and ``model_trim_noise`` (own)
+       judges the residual it leaves at 27 C, 1.2 V and 0.5 V.
    * - C3
      - Production reaches only TRIM and DOUT. TRIM wired to the comparator in
        reverse order leaves word 0 unchanged, so every bench passes while the
@@ -241,8 +249,12 @@ reviewed for failures between its parts, which gave S1 to S7.
        integrated over the measured integration time and labelled an
        estimate. The trim step is measured at words -32 and +31. KLU only
        in a transient deck's own options.
-     - The model bench and ``model_trim_noise``, both pending. ``comp_trim``
-       already prints ``trim_step_mv`` from words -32 and +31.
+     - ``lulsar/blocks.py`` biases a copy of the pair and its tail switch
+       at the XP/XN level halfway to the pre-latch onset, runs ``.noise``
+       on the sparse solver and integrates through the sinc of the
+       integration time measured in the same run (an estimate). The model
+       bench measures the trim step at words -32 and +31 and holds the
+       offset against word. ``[spice]`` holds no KLU.
    * - S7
      - ``dnl`` runs at typical only, and a shift defined as the largest
        change from 0.5 V passed offsets of 0, +0.8, +0.3 and -0.9 mV, which
@@ -251,7 +263,7 @@ reviewed for failures between its parts, which gave S1 to S7.
      - ``offset_cm_shift`` is the largest minus the smallest offset over
        five common modes. A row of the project's own holds the model's DNL
        at three corners.
-     - ``offset_cm_shift``. ``dnl_corners`` is pending with the model.
+     - ``offset_cm_shift`` and ``dnl_corners`` (own).
    * - R12
      - The transistor converter driven by a near-full-scale sine stopped with
        "timestep too small" during a decision at ss_1p08_m10, and later the

@@ -76,11 +76,20 @@ module lulsar_sar (
 
   // Publish the result
   // DACP holds decisions 9 to 1 by the time the LSB is taken, so it doubles
-  // as the result register.
-  always_ff @(posedge CLK or negedge reset_n)
+  // as the result register. It loads once a conversion, so its clock passes
+  // a gate that lets through only the rising edge that ends P11.
+  logic dout_clk;
+
+  lulsar_clock_gate dout_gate (
+    .CLK  (CLK),
+    .EN   (last),
+    .GCLK (dout_clk)
+  );
+
+  always_ff @(posedge dout_clk or negedge reset_n)
     if (!reset_n)
       DOUT <= '0;
-    else if (last)
+    else
       DOUT <= {DACP, decision};
 
   // Gate the comparator clock

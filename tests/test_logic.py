@@ -1,15 +1,19 @@
 """SAR logic tests"""
 
+import importlib.util
 import math
+import os
+import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "lulsar_sar.sv"
-TESTBENCH = ROOT / "tests" / "logic" / "tb_lulsar_sar.sv"
+BENCH = ROOT / "benches" / "logic.py"
 SMOKE_DECK = ROOT / "tests" / "cosim" / "smoke.sp"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "lulsar_sar_cosim.so"
 SMOKE_WAVES = ROOT / "build" / "cosim" / "smoke.txt"
@@ -220,25 +224,82 @@ def smoke_waves(cosim_library):
     return read_waves(SMOKE_WAVES)
 
 
-# Icarus testbench
+# Logic bench
 
-def test_icarus_testbench(tmp_path):
-    binary = tmp_path / "tb_lulsar_sar.vvp"
-    print("compiling the testbench with iverilog -g2012")
-    compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary),
-         "-s", "tb_lulsar_sar", str(TESTBENCH), str(RTL)],
-        capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    assert compiled.stdout + compiled.stderr == "", compiled.stdout + compiled.stderr
+def load_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
-    print("running the testbench")
-    result = subprocess.run(["vvp", "-n", str(binary)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
-    print(result.stdout)
+
+def run_bench(root, run_dir):
+    print(f"running {BENCH.relative_to(ROOT)} from {root}")
+    result = subprocess.run([sys.executable, str(root / "benches" / "logic.py")],
+                            cwd=root, env=dict(os.environ, SIGNOFF_DIR=str(run_dir)),
+                            capture_output=True, text=True)
+    print(result.stdout[-3000:])
+    return result
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            values.setdefault(match.group(1), []).append(match.group(2))
+    return values
+
+
+def test_logic_bench(tmp_path):
+    result = run_bench(ROOT, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "FAIL" not in result.stdout
-    assert "PASS: lulsar_sar" in result.stdout
+    assert figures(result.stdout) == {"failures": ["0"], "unknown_outputs": ["0"]}
+
+
+def test_logic_bench_fails_on_compile_error(tmp_path):
+    copy = tmp_path / "project"
+    for folder in ("benches", "model", "rtl"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    with open(copy / "rtl" / "lulsar_sar.sv", "a") as handle:
+        handle.write("not verilog\n")
+    (tmp_path / "run").mkdir()
+    result = run_bench(copy, tmp_path / "run")
+    assert result.returncode != 0
+    assert figures(result.stdout) == {}
+
+
+BENCH_OUTPUT = """\
+tb_logic: 1048 conversions planned, 4 of them cut by a reset
+  1044 conversions completed of 1044 planned, 4 abandoned of 4 planned
+result failures 3
+tb_logic.sv:351: $finish called at 10485425055 (1ps)
+"""
+
+
+def test_result_read():
+    bench = load_bench()
+    assert bench.read_result(BENCH_OUTPUT, "failures") == 3
+    assert bench.read_result("result unknown_outputs 0\nresult failures 7\n",
+                             "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param("", id="empty"),
+    pytest.param(BENCH_OUTPUT.replace("result failures 3", "result unknown_outputs 3"),
+                 id="other-figure"),
+    pytest.param(BENCH_OUTPUT.replace("result failures 3", ""), id="missing"),
+    pytest.param(BENCH_OUTPUT + "result failures 3\n", id="twice"),
+    pytest.param(BENCH_OUTPUT.replace("failures 3", "failures 3x"), id="garbled-count"),
+    pytest.param(BENCH_OUTPUT.replace("failures 3", "failures -3"), id="negative"),
+    pytest.param(BENCH_OUTPUT.replace("failures 3", "failures"), id="no-count"),
+    pytest.param(BENCH_OUTPUT.replace("result failures 3", "result failures 3 of 9"),
+                 id="trailing-words"),
+])
+def test_result_rejects(text):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.read_result(text, "failures")
 
 
 # Cosim smoke run

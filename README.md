@@ -111,6 +111,10 @@ Every bench feeds its signals through a real source impedance with real edges (5
 | `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 15 min a run in CI (722 s at tt_1p20_27 before the 2 ns step limit) |
 | `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 407 and 421 s in CI |
 | `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator configuration) | seconds |
+| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | MODEL_CPU |
+| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted comparator) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlist, at word 0 | model_agreement | AGREEMENT_CPU |
+| `logic` | command, `benches/logic.py`, no corners | `rtl/lulsar_sar.sv` around the model in Icarus: 1050 conversions with every code, over-range inputs, phase and DRDY checks, resets in five phases and from power-up; unknown outputs after reset | logic_bench, logic_reset | 1 s |
+| `flow` | command, `flow/run_flow.py`, no corners | the kit's stock OpenROAD flow on the logic at 1.2 MHz, slow and fast corners with a 5% derate, slack of the routed design at each corner, router violations, power at the typical library with the activity of 20 simulated conversions | logic_setup_slack, logic_hold_slack, logic_route, power_logic | FLOW_CPU |
 | `adc_sine` | deck with d_cosim, `make crossings` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up | none, recorded in `doc/crossings.md` | about 7 min |
 
 `adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`). The CPU times of `comp_speed` and `switch_sfdr` were measured with `/usr/bin/time` on a machine loaded by other runs, so read them as ±10%. Those of `comp_trim` and `trim_pins` are the ngspice CPU time that the benches print, and that of `adc_dc` is the wall time of each run in CI, where every run has a core of its own.

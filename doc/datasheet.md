@@ -1,0 +1,95 @@
+# lulsar datasheet
+
+lulsar is a 10-bit, 100 kS/s fully differential successive-approximation ADC hard macro in IHP SG13G2, built from sg13_lv devices. It is meant for low-rate sensor inputs such as biopotential and optical pulse channels, where a few microwatts matter more than speed. You give it a 1.2 MHz clock, a 1.0 V reference and a differential input around 0.5 V, and it delivers one offset-binary code every 12 clock cycles with a one-cycle DRDY strobe.
+
+Bootstrapped switches sample the inputs onto two binary-weighted arrays of 3 x 3 um MIM units (about 7.2 pF a side). Monotonic switching moves only the higher side's capacitor at each decision, so the comparator's common mode falls from 0.5 V towards 0 V during a conversion. The comparator is a PMOS-input latch with an NMOS pre-latch, which keeps its offset steady over that range, and a 6-bit trim bank that you set from the TRIM pins.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -10 | 27 | 70 | C |
+| VREF (through at most 100 ohm) | | 1.0 | | V |
+| Input common mode | | 0.5 | | V |
+| Differential input, full scale | | ±1.0 | | V |
+| Input source impedance | | 500 | | ohm |
+| CLK frequency, 50% duty | | 1.2 | | MHz |
+| Conversion rate | | 100 | | kS/s |
+
+Every figure below was simulated at three corners: tt_1p20_27 (typical, 1.2 V, 27 C), ss_1p08_m10 (slow, 1.08 V, -10 C, passives wcs) and ff_1p32_70 (fast, 1.32 V, 70 C, passives bcs).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| VREF | input | 1.0 V reference and the arrays' bottom-plate supply |
+| VINP, VINN | analog input | each 0 to 1.0 V around a 0.5 V common mode |
+| CLK | input | 1.2 MHz, 50% duty |
+| RST_N | input | active-low reset, asynchronous assertion, synchronous release |
+| TRIM[5:0] | input | comparator offset trim, two's complement, static |
+| DOUT[9:0] | output | result, offset binary (0 is -FS, 1023 is +FS), valid while DRDY is high |
+| DRDY | output | high for one clock cycle when a new result is on DOUT |
+
+## Timing
+
+A conversion takes 12 cycles, P0 to P11, counted on the rising edge of CLK.
+
+| Phase | CLK high | CLK low |
+|---|---|---|
+| P0 | LSB registered, DOUT updated, DRDY high, bottom plates back to VREF, SAMPLE rises | track |
+| P1 | track | track |
+| P2 | SAMPLE falls (sampling instant) | MSB decision |
+| P3 to P11 | previous decision registered, one capacitor of the higher side to ground | next decision |
+
+The inputs track for two cycles (1.67 us), so your source must settle to 0.1 LSB within that time through the 500 ohm and the 7.2 pF array. The sampling instant is the rising CLK edge that starts P2. DOUT changes only at the edge where DRDY rises and holds until the next DRDY, 12 cycles later.
+
+RST_N may be asserted at any time. In reset SAMPLE is low, the comparator is held, DOUT and DRDY are 0. The first conversion starts on the third rising CLK edge after RST_N rises, and its DRDY comes one whole conversion later. A reset asserted during a conversion abandons it without a DRDY.
+
+## Offset trim
+
+The comparator's offset is trimmed by TRIM[5:0], a two's-complement word of about 0.40 mV a step that covers about ±12.7 mV. A higher word raises the comparator's threshold. The word is found once per part, at 27 C and 1.2 V, and then held:
+
+1. Short VINP and VINN together at 0.5 V.
+2. Search the word MSB first, as a binary search over -32 to +31. At each trial word convert 63 times and take the majority of DOUT[9]. If the majority is 1, keep the trial bit.
+3. Hold the resulting word on TRIM for the life of the part (a fuse read path will replace the pins in a later revision).
+
+The majority vote matters: with a single conversion a step, the comparator's noise can reverse a search step. `lulsar/trim.py` holds the search as it is simulated.
+
+## Results
+
+RESULTS_TABLE
+
+The sources are: **extracted**, the comparator's netlist extracted from its layout with the switches, arrays and drivers as schematics with estimated wire loads; **schematic**, all blocks as schematics; **model**, the real-number model `model/lulsar_model.sv` with its parameters from block runs of the same netlist at the same corner and mismatch seed. The model's comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The model holds no sampling distortion or hold droop, which `switch_sfdr` bounds on transistors.
+
+## Curves
+
+The output spectrum of the model at the run and seed with the least SNDR:
+
+![Output spectrum](datasheet_spectrum.png)
+
+The DNL of the model at the run and seed with the largest DNL (72 hits a code, so about ±0.1 LSB of it is counting noise):
+
+![DNL](datasheet_dnl.png)
+
+The comparator's trimmed offset against common mode, 30 mismatch seeds at each corner's own supply and temperature, with the word found at 27 C and 1.2 V (extracted comparator, `comp_trim`):
+
+![Offset against common mode](datasheet_offset_cm.png)
+
+The drawn comparator (34.8 x 37.6 um):
+
+![Comparator layout](comparator_layout.png)
+
+`make model-records` runs longer model records (linearity with 1024 hits a code, a 65536-sample spectrum, sweeps of input frequency and amplitude) on the parameters of the seed with the least SNDR, and writes them to `model_records.md`.
+
+## Area
+
+AREA_TEXT
+
+## Integration notes
+
+- Drive VINP and VINN through at most 500 ohm each. The sampled charge of the 7.2 pF arrays returns to your source at every SAMPLE edge.
+- VREF supplies the arrays' bottom plates. Its current is drawn in steps during each conversion and must settle within 100 ns through your reference's source impedance (100 ohm was simulated).
+- TRIM must be static during conversions. Each TRIM pin drives one minimum inverter inside the comparator.
+- The full scale is ±VREF/(1+p), where p is the top-plate parasitic of about 0.7%, which is the gain error below.
