@@ -209,6 +209,13 @@ def capacitance_deck(header, netlist, vdd, vref):
                           for node, volts in HOLD_LEVELS.items())
         nodesets.append(f".nodeset {levels}")
     nodesets.append(f".nodeset v(outp)=0 v(outn)={vdd:.4f}")
+
+    # Tie each pass gate to its boost capacitor's top through 1 MH. The hold
+    # state is a latch that the turn-off kick sets, and the operating point
+    # alone found the other state in 13 of 30 seeds at ss_1p08_m10. The tie is
+    # a short at DC and about 6 Tohm at the measurement's 1 MHz.
+    for side in SIDES:
+        nodesets.append(f"Lhold{side} xsw{side}.pass_gate xsw{side}.boost_top 1e6")
     return CAPACITANCE_DECK.format(
         header=header, netlist=netlist, vdd=f"{vdd:.4f}", vref=f"{vref:.4f}",
         top=TOP_LEVEL, bottom_sources="\n".join(sources),

@@ -17,7 +17,9 @@ lulsar is a 10-bit, 100 kS/s fully differential successive-approximation ADC har
                                                     SAMPLE ---------+-------------+
 ```
 
-Bootstrapped NMOS switches sample the inputs onto the top plates of two binary-weighted cap_cmim arrays whose bottom plates rest at VREF. After each decision only the array on the higher side moves one capacitor from VREF to ground (monotonic switching), so the comparator common mode falls from 0.5 V towards 0 V and a PMOS-input latch serves as the comparator. A cross-coupled NMOS pre-latch on the input pair's drains takes each decision while the pair is still in saturation, even at 0 V common mode, so the comparator's offset holds over the conversion. Its offset is trimmed by a signed 6-bit bank of MOS capacitors on the pair's drains, driven from the TRIM pins through buffers on the comparator's own rails. The comparator is drawn, and every bench simulates its extracted netlist. The SAR logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
+Bootstrapped NMOS switches sample the inputs onto the top plates of two binary-weighted cap_cmim arrays whose bottom plates rest at VREF. After each decision only the array on the higher side moves one capacitor from VREF to ground (monotonic switching), so the comparator common mode falls from 0.5 V towards 0 V and a PMOS-input latch serves as the comparator. A cross-coupled NMOS pre-latch on the input pair's drains takes each decision while the pair is still in saturation, even at 0 V common mode, so the comparator's offset holds over the conversion. Its offset is trimmed by a signed 6-bit bank of MOS capacitors on the pair's drains, driven from the TRIM pins through buffers on the comparator's own rails. The comparator is drawn, and every bench simulates its extracted netlist. The SAR logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator, and goes through the kit's stock OpenROAD flow. A real-number model of the converter, with its parameters from block runs at each corner and mismatch seed, carries the records that transistors can't: SNDR, DNL and the trim search with noise.
+
+The integrator's guide is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
@@ -75,13 +77,14 @@ In reset SAMPLE is low, so the bootstrap capacitors charge, the comparator is he
 | `lulsar_dac_driver` | `spice/lulsar_dac_driver.sp` | one side's nine bottom-plate drivers between VREF and VSS, sized per bit, and the dummy's tie to VREF |
 | `lulsar_comparator` | `spice/lulsar_comparator.sp`, drawn by `layout/draw_comparator.py` | PMOS-input pair with a current-limiting clocked tail, NMOS pre-latch with a delayed release, latch, NOR SR latch, trim bank and its drivers, clock buffer |
 | `lulsar_adc` | `spice/lulsar_adc.sp` | top level: the blocks above, the logic as a d_cosim instance with its bridges, and the kit's sg13g2 cells at the logic boundary |
-| `lulsar_sar` | `rtl/lulsar_sar.sv` | SAR logic, with `rtl/lulsar_sar_cosim.sv` as its d_cosim wrapper |
+| `lulsar_sar` | `rtl/lulsar_sar.sv` | SAR logic, with `rtl/lulsar_clock_gate.sv` (the kit's sg13g2_lgcp_1 in the flow) gating the result register's clock, and `rtl/lulsar_sar_cosim.sv` as its d_cosim wrapper |
+| `lulsar_model` | `model/lulsar_model.sv` | real-number model of the switches, arrays and comparator: the sampled charge on each top plate with kT/C noise, each bit's capacitance and the parasitic on each side, monotonic switching, the comparator's offset as a table over common mode plus the trim step times the word's distance from the held word, and its input noise |
 
 No feedback amplifier and no self-biased block is in the design, so no stability or start-up row applies. The comparator tail is a clocked switch that sets its own current, and the pre-latch release is a delayed copy of the comparator clock.
 
 ## Getting started
 
-You need the `signoff` command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, KLayout's Python module, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner, runs DRC, LVS and extraction on the drawn comparator, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+You need the `signoff` command installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module, Python 3 with numpy, pytest and matplotlib, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches at every corner, runs DRC, LVS and extraction on the drawn comparator, and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Draw the comparator into `build/layout/lulsar_comparator.gds`:
 
@@ -95,7 +98,9 @@ Run the tests, which is what CI runs:
 
     make test
 
-`make test` builds the Verilator library of the logic, checks the generated array netlist against its generator, draws the comparator, runs the pytest suite, runs `signoff run` whole on `signoff/lulsar.toml` and, beside it on two cores, on `signoff/lulsar_comparator.toml`, and prints `signoff/pending`, the list of figures and parts that are not met or not built yet. To run one bench at one corner while you work, use `signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27`.
+`make test` builds the Verilator library of the logic and the model's testbench, checks the generated array netlist against its generator, draws the comparator, runs the pytest suite, runs `signoff run` whole on `signoff/lulsar.toml` on eight cores and, beside it on one more, on `signoff/lulsar_comparator.toml`, and prints `signoff/pending`, the list of figures and parts that are not met or not built yet. To run one bench at one corner while you work, use `signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27`.
+
+After a whole run, `make datasheet` plots the datasheet's curves from it, and `make model-records` writes the long model records.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the supply and temperature ranges, and at skewed and passive corners, outside CI (`doc/crossings.md`).
 
@@ -125,6 +130,8 @@ The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, 
 
 ## Documents
 
+- `doc/datasheet.md` is the integrator's guide: ports, timing, trim, results and curves.
+- `doc/model_records.md` holds the long model records made by `make model-records`.
 - `doc/comparator.md` describes the comparator, its trim and its layout.
 - `doc/design_review.rst` lists the faults found in the plan and in the first cut, their fixes and what covers them.
 - `doc/crossings.md` records the runs at the crossings of the ranges.
