@@ -74,14 +74,17 @@ First review
      - moderate
      - Logic budget 3.0 uW, registers that change once a conversion
        clock-gated.
-     - ``power_logic`` and the goal ``power_total_uw``, pending until the
-       flow runs.
+     - ``power_logic`` from the routed flow and the goal ``power_total_uw``
+       (1.31 + 3.75 = 5.06 uW against 12). The result register is clocked
+       through the kit's clock gate, which saves 0.42 uW. The logic misses
+       its 3.0 uW budget (``doc/failures/logic-power-budget.md``).
    * - R7
      - The CI estimate left out the planted faults and the comparator's
        analog configuration, and named the wrong longest run.
      - moderate
      - About 185 core-minutes, ``adc_dc`` at most 6 CPU-minutes a run.
      - The README's bench table gives each bench's measured CPU time.
+       ``model_agreement`` is the longest command run (17 minutes in CI).
 
 Second review
 -------------
@@ -206,7 +209,12 @@ reviewed for failures between its parts, which gave S1 to S7.
        converter's. ``adc_dc`` is brought towards 6 CPU-minutes.
      - The CI wall time and each bench's CPU time in the README.
        ``adc_dc`` still takes more than 6 CPU-minutes: deck options saved
-       11%, and the step limit of R12 costs more than that.
+       11%, and the step limit of R12 costs more than that. With the model,
+       the logic and the flow in, CI took 52 minutes, over its 30-minute
+       aim, because the 17-minute ``model_agreement`` run starts 26 minutes
+       into the spec phase (``doc/failures/ci-wall-time.md``). The DAC fault
+       runs 30 ``model`` runs at typical, and the comparator's
+       configuration runs beside the converter's.
    * - S2
      - Once the comparator is drawn every bench simulates its extracted
        netlist, so a slip planted in ``spice/lulsar_comparator.sp`` leaves

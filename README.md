@@ -23,7 +23,7 @@ The integrator's guide is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". The figures were printed by one run of `.ci/run` on a clean clone of the sources of this revision (their `make test`), and CI prints them again on every run. The limits are the specification's, except the rows marked as the project's own.
+The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". Rows marked model come from the real-number model, whose parameters come from block runs of the same netlists at the same corner and mismatch seed, and whose comparator noise is an estimate from `.noise`. The figures were printed by one run of `.ci/run` on a clean clone of this revision (RUN_NAME), and CI prints them again on every run. The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Source |
 |---|---|---|---|---|---|
@@ -33,21 +33,35 @@ The comparator is drawn and every row below that involves it simulates its extra
 | offset_cm_shift (own): trimmed offset over common mode 0.5 to 0 V, largest minus smallest, 30 seeds | 1.0 mV | 0.10 | 0.48 | 0.10 | extracted |
 | comp_resolve: decision time for ±0.6 mV about the threshold, common mode 0.5 to 0 V | 200 ns | 56 to 76 | 75 to 109 | 52 to 76 | extracted |
 | switch_sfdr: SFDR of the sampled 1.9 Vpp sine, read at the LSB decision | 66 dB min | 102.3 | 101.6 | 73.5 | schematic |
+| sndr: 1.9 Vpp sine at 44.995 kHz, 4096 samples, worst of 30 seeds | 55 dB min | 60.86 | 61.04 | 60.72 | model |
+| sndr_stretch: the same | 58 dB min (stretch) | met | met | met | model |
+| dnl: most negative and most positive, 30 seeds, ramp with 72 hits a code | ±0.8 LSB | -0.40 to +0.40 | | | model |
+| dnl_corners (own): the same at every corner | ±0.8 LSB | -0.40 to +0.40 | -0.30 to +0.34 | -0.19 to +0.16 | model |
+| model_trim_noise (own): residual at 27 C, 1.2 V and 0.5 V after the 63-vote search on the model with noise, 30 seeds | ±0.75 mV | -0.46 to +0.05 | -0.64 to +0.55 | -0.56 to +0.55 | model |
+| model_agreement: model code minus transistor code, 16 DC inputs | ±1 LSB | -1 to 0 | | | model and extracted comparator |
 | power_analog: VDD and VREF power at 100 kS/s | 12 uW | 1.31 | | | extracted comparator |
+| power_logic: routed logic at the typical library, 1.2 MHz, simulated activity | 12 uW | 3.75 | | | flow |
+| power_total_uw (goal): power_analog plus power_logic | 12 uW | 5.06 | | | |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 | | | RTL |
+| logic_reset: unknown output bits after reset, Icarus | 0 | 0 | | | RTL |
+| logic_setup_slack, logic_hold_slack: routed logic, slow and fast corners, 5% derate | 0 ns min | 9.65 and 0.138 ns | | | flow |
+| logic_route: violations left by detailed routing | 0 | 0 | | | flow |
 | trim_pins (own): word through the pins minus word on the comparator alone | ±1 | 0 | | | extracted comparator |
 | offset_sigma_untrimmed (reported), 30 seeds | | 1.57 mV | 1.55 mV | 1.60 mV | extracted |
 | gain_error (reported) | | 0.74% | 0.68% | 0.77% | extracted comparator |
 | full scale from the fit (reported by `adc_dc`) | | ±0.993 V | ±0.993 V | ±0.992 V | extracted comparator |
-| sndr, sndr_stretch, dnl, model_agreement | 55 dB, 58 dB, ±0.8 LSB, ±1 LSB | not built | | | model |
-| power_logic, logic_bench, logic_reset, logic slack and routing | | not built | | | flow, RTL |
+
+Every planted fault is caught: the switch driven from VDD fails switch_sfdr, the TRIM pins wired in reverse fail trim_pins, one unit left out of bit 7 of the array generator fails dnl (DNL of -0.97 to +1.13 LSB and 52.3 dB SNDR on two seeds at typical), and a step decode one phase late fails logic_bench (11237 failed checks).
 
 The comparator's own configuration, `signoff/lulsar_comparator.toml`, signs off with DRC clean, an LVS match, comp_resolve on the extracted netlist at the three corners as above, the planted layout fault caught, and two of the kit's rules measured by `benches/layout_rules.py` on the drawn cell: the farthest N+ point outside a well lies 2.6 um from a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide line is 0.35 um more than the kit asks. The cell measures 34.8 x 37.6 um (1310 um2).
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The extracted wiring adds 20.0 fF to XP, 19.7 fF to XN, 8.3 fF to LP and 8.2 fF to LN, against 1.5 fF a node in the schematic's old estimates. The trim step on the extracted cell is 0.40 mV at typical (0.395 mV at ss and 0.40 mV at ff, 27 C and 1.2 V), and it changes by 2.7%, 2.3% and 3.3% between 0.5 V and 0 V common mode. Every device of the switch stays within 1.45 V. The switch misses its hold-leakage budget (`doc/failures/bootstrap-hold-leakage.md`), which now shows in switch_sfdr at ff_1p32_70, still 7.5 dB above the limit. The power figure holds the analog blocks and the cells at the logic boundary. The logic's own power will come from the routed flow, which is not run yet.
+The extracted wiring adds 20.0 fF to XP, 19.7 fF to XN, 8.3 fF to LP and 8.2 fF to LN, against 1.5 fF a node in the schematic's old estimates. The trim step on the extracted cell is 0.40 mV at typical (0.395 mV at ss and 0.40 mV at ff, 27 C and 1.2 V), and it changes by 2.7%, 2.3% and 3.3% between 0.5 V and 0 V common mode. Every device of the switch stays within 1.45 V. The switch misses its hold-leakage budget (`doc/failures/bootstrap-hold-leakage.md`), which now shows in switch_sfdr at ff_1p32_70, still 7.5 dB above the limit.
 
-Three budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner, because the comparator's pre-latch is released 40 to 60 ns after the clock falls. The comparator takes 0.76 pJ a decision at typical and 2.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. `adc_dc` costs more than its 6 CPU-minutes a run.
+The model's block runs measured a top-plate parasitic of 0.70% of the array at typical (0.68% at ss, 0.73% at ff), and a comparator input noise of 0.15 to 0.22 mV rms (estimate from `.noise`, the larger of 0.5 V and 0 V common mode, integrated over the 16 to 63 ns from the clock edge to the pre-latch's onset), below the 0.35 mV budget. The model's SNDR lies within 0.8 dB of the 61.5 dB that an ideal 10-bit converter gives at this amplitude, and the model agrees with the transistors on every input within one code.
+
+Four budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner, because the comparator's pre-latch is released 40 to 60 ns after the clock falls. The comparator takes 0.76 pJ a decision at typical and 2.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. The logic takes 3.75 uW against 3.0 uW (`doc/failures/logic-power-budget.md`). `adc_dc` costs more than its 6 CPU-minutes a run, and a model run about its 30 CPU-seconds (27 s at tt, 31 s at ss and 30 s at ff on average in CI).
 
 ## Ports
 
@@ -111,22 +125,22 @@ Every bench feeds its signals through a real source impedance with real edges (5
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
 | `comp_speed` | deck | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and its wiring estimate; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations) | 70 s at tt_1p20_27 |
-| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 66 s on average over the 90 runs of CI (95 decisions at tt_1p20_27) |
+| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 65 s on average over the 90 runs of CI, 52 to 93 s (87 decisions at tt_1p20_27) |
 | `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr | 69 s at tt_1p20_27 |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 15 min a run in CI (722 s at tt_1p20_27 before the 2 ns step limit) |
-| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 407 and 421 s in CI |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 17 min a run in CI, wall time with a core of its own |
+| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 435 and 444 s in CI |
 | `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator configuration) | seconds |
-| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | MODEL_CPU |
-| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted comparator) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlist, at word 0 | model_agreement | AGREEMENT_CPU |
+| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 27 s at tt, 31 s at ss and 30 s at ff on average over the 90 runs of CI, 21 to 42 s |
+| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted comparator) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlist, at word 0 | model_agreement | 1030 s in CI (872 s alone, of which 30 s for the block runs) |
 | `logic` | command, `benches/logic.py`, no corners | `rtl/lulsar_sar.sv` around the model in Icarus: 1050 conversions with every code, over-range inputs, phase and DRDY checks, resets in five phases and from power-up; unknown outputs after reset | logic_bench, logic_reset | 1 s |
-| `flow` | command, `flow/run_flow.py`, no corners | the kit's stock OpenROAD flow on the logic at 1.2 MHz, slow and fast corners with a 5% derate, slack of the routed design at each corner, router violations, power at the typical library with the activity of 20 simulated conversions | logic_setup_slack, logic_hold_slack, logic_route, power_logic | FLOW_CPU |
+| `flow` | command, `flow/run_flow.py`, no corners | the kit's stock OpenROAD flow on the logic at 1.2 MHz, slow and fast corners with a 5% derate, slack of the routed design at each corner, router violations, power at the typical library with the activity of 20 simulated conversions | logic_setup_slack, logic_hold_slack, logic_route, power_logic | 90 s in CI, 76 s wall |
 | `adc_sine` | deck with d_cosim, `make crossings` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up | none, recorded in `doc/crossings.md` | about 7 min |
 
 `adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`). The CPU times of `comp_speed` and `switch_sfdr` were measured with `/usr/bin/time` on a machine loaded by other runs, so read them as ±10%. Those of `comp_trim` and `trim_pins` are the ngspice CPU time that the benches print, and that of `adc_dc` is the wall time of each run in CI, where every run has a core of its own.
 
-`.ci/run` on a clean clone of this revision took 39 minutes on 8 cores, with an empty HOME. The converter's spec runs took 32 minutes (3 `adc_dc`, 90 `comp_trim`, 3 `comp_speed`, 3 `switch_sfdr` and 2 `trim_pins` runs on six cores) and its fault phase 6.7 minutes (the switch fault's 3 `switch_sfdr` runs and the reversed TRIM pins' 2 `trim_pins` runs), while the comparator's configuration ran beside them on two cores (DRC 96 s, its spec 156 s). The build and pytest take under a minute.
+`.ci/run` on a clean clone of this revision (RUN_NAME) took CI_MINUTES minutes on 8 cores, with an empty HOME, against the 30 minutes that the specification aims at. Counted as the phases that `signoff` runs one after another, the build and pytest took about one minute, the converter's spec runs SPEC_MINUTES minutes and its fault phase FAULT_MINUTES minutes (the four faults side by side on two cores each: 30 `model` runs under the DAC fault, 2 `trim_pins` runs, 3 `switch_sfdr` runs and the logic bench). The comparator's configuration ran beside them on one core and took about five minutes. The spec runs hold about 210 core-minutes, 26 minutes on eight cores if they were packed, but `signoff` starts them in row order, so the single 17-minute `model_agreement` run starts only after the 90 `comp_trim` and 90 `model` runs have started, 26 minutes in, and ends the phase (`doc/failures/ci-wall-time.md`).
 
-The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/layout_rules.py`) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
+The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/layout_rules.py`, `lulsar/model.py`, `lulsar/blocks.py`, `lulsar/flow_reports.py`, `benches/logic.py` and the datasheet scripts) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
 
 ## Documents
 

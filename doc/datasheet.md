@@ -59,7 +59,32 @@ The majority vote matters: with a single conversion a step, the comparator's noi
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `.ci/run` on a clean clone (RUN_NAME). Ranges are over the 30 mismatch seeds where a row has them, and worst cases are over the three corners.
+
+| Parameter | Conditions | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Limit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 bits | | | | |
+| Conversion rate | 1.2 MHz clock | 100 kS/s | | | | |
+| SNDR, worst seed | 1.9 Vpp differential, 44.995 kHz, 4096 samples | 60.86 dB | 61.04 dB | 60.72 dB | 55 dB min | model |
+| DNL, worst seed | ramp, 72 hits a code | -0.40 to +0.40 LSB | -0.30 to +0.34 LSB | -0.19 to +0.16 LSB | ±0.8 LSB, no missing code | model |
+| Missing codes | 30 seeds a corner | 0 | 0 | 0 | 0 | model |
+| DC code error after best-fit offset and gain | 16 inputs over ±0.95 V, trim word 0 | -0.37 to +0.33 LSB | -0.44 to +0.49 LSB | -0.54 to +0.51 LSB | ±2 LSB | extracted comparator |
+| Gain error | best fit against 1.953 mV a code | 0.74% | 0.68% | 0.77% | | extracted comparator |
+| Full scale | best fit | ±0.993 V | ±0.993 V | ±0.992 V | | extracted comparator |
+| Model against transistors | 16 inputs, same netlist | -1 to 0 codes | | | ±1 LSB | model, extracted comparator |
+| Comparator offset before trim, sigma | 27 C, 1.2 V, 30 seeds | 1.57 mV | 1.55 mV | 1.60 mV | | extracted |
+| Offset after trim, held over 1.08 to 1.32 V and -10 to 70 C | word found at 27 C, 1.2 V | -0.69 to +0.33 mV | -0.88 to +0.33 mV | -0.90 to +0.61 mV | ±1.5 mV | extracted |
+| Trimmed offset change over common mode 0.5 to 0 V | corner's own supply and temperature | 0.10 mV | 0.48 mV | 0.10 mV | 1.0 mV (own) | extracted |
+| Trim step | 27 C, 1.2 V, words -32 to +31 | 0.40 mV | 0.395 mV | 0.40 mV | | extracted |
+| Residual after the 63-vote search with noise | 27 C, 1.2 V, 0.5 V | -0.46 to +0.05 mV | -0.64 to +0.55 mV | -0.56 to +0.55 mV | ±0.75 mV (own) | model |
+| Comparator input noise, estimate from `.noise` | pair biased at its tail current | 0.16 to 0.18 mV rms | 0.15 to 0.16 mV rms | 0.16 to 0.22 mV rms | | schematic pair, extracted timing |
+| Comparator decision time, ±0.6 mV | common mode 0.5 to 0 V | 56 to 76 ns | 75 to 109 ns | 52 to 76 ns | 200 ns | extracted |
+| Sampling SFDR | 1.9 Vpp, 45.3 kHz, read at the LSB decision | 102.3 dB | 101.6 dB | 73.5 dB | 66 dB min | schematic |
+| Top-plate parasitic | share of the array | 0.70% | 0.68% | 0.73% | | schematic switch, extracted comparator |
+| Analog power, VDD and VREF | 100 kS/s | 1.31 uW | | | | extracted comparator |
+| Logic power | routed, typical library, simulated activity | 3.75 uW | | | | flow |
+| Total power | | 5.06 uW | | | 12 uW | |
+| Logic slack, setup and hold | slow and fast corners, 5% derate | 9.65 ns and 0.138 ns | | | 0 ns min | flow |
 
 The sources are: **extracted**, the comparator's netlist extracted from its layout with the switches, arrays and drivers as schematics with estimated wire loads; **schematic**, all blocks as schematics; **model**, the real-number model `model/lulsar_model.sv` with its parameters from block runs of the same netlist at the same corner and mismatch seed. The model's comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The model holds no sampling distortion or hold droop, which `switch_sfdr` bounds on transistors.
 
@@ -85,11 +110,19 @@ The drawn comparator (34.8 x 37.6 um):
 
 ## Area
 
-AREA_TEXT
+The drawn comparator measures 34.8 x 37.6 um, 1310 um2, as its sign-off reports it (`lulsar_comparator.area_um2`). The rest of the macro is not drawn yet, so its area is an estimate:
+
+| Part | Area | Basis |
+|---|---|---|
+| Two capacitor arrays | 0.022 mm2 | 513 units a side on an average pitch of 4.6 um. Units of one bit share a Metal5 bottom plate at a 3.6 um pitch (the kit's 0.6 um MIM space), and each plate's edge adds the 0.6 um Metal5 enclosure and the 0.6 um space beside a wide line |
+| SAR logic | 0.0072 mm2 | the flow's 3382 um2 of cells at its 47% placement density |
+| Comparator | 0.0013 mm2 | drawn |
+| Switches and drivers | about 0.001 mm2 | about 350 um2 of MIM in each switch and about 60 small devices |
+| Total | about 0.032 mm2 | before the top-level wiring and guard rings |
 
 ## Integration notes
 
 - Drive VINP and VINN through at most 500 ohm each. The sampled charge of the 7.2 pF arrays returns to your source at every SAMPLE edge.
 - VREF supplies the arrays' bottom plates. Its current is drawn in steps during each conversion and must settle within 100 ns through your reference's source impedance (100 ohm was simulated).
 - TRIM must be static during conversions. Each TRIM pin drives one minimum inverter inside the comparator.
-- The full scale is ±VREF/(1+p), where p is the top-plate parasitic of about 0.7%, which is the gain error below.
+- The full scale is ±VREF/(1+p), where p is the top-plate parasitic of about 0.7%. This is the gain error in the results table.
