@@ -210,8 +210,8 @@ reviewed for failures between its parts, which gave S1 to S7.
      - The CI wall time and each bench's CPU time in the README.
        ``adc_dc`` still takes more than 6 CPU-minutes: deck options saved
        11%, and the step limit of R12 costs more than that. With the model,
-       the logic and the flow in, CI took 52 minutes, over its 30-minute
-       aim, because the 17-minute ``model_agreement`` run starts 26 minutes
+       the logic and the flow in, CI took 56 minutes, over its 30-minute
+       aim, because the 18-minute ``model_agreement`` run starts 29 minutes
        into the spec phase (``doc/failures/ci-wall-time.md``). The DAC fault
        runs 30 ``model`` runs at typical, and the comparator's
        configuration runs beside the converter's.

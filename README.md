@@ -23,7 +23,7 @@ The integrator's guide is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". Rows marked model come from the real-number model, whose parameters come from block runs of the same netlists at the same corner and mismatch seed, and whose comparator noise is an estimate from `.noise`. The figures were printed by one run of `.ci/run` on a clean clone of this revision (RUN_NAME), and CI prints them again on every run. The limits are the specification's, except the rows marked as the project's own.
+The comparator is drawn and every row below that involves it simulates its extracted netlist. The switch, the arrays, the drivers and the boundary cells are schematics with estimated wire loads, so `signoff` labels these figures "schematic". Rows marked model come from the real-number model, whose parameters come from block runs of the same netlists at the same corner and mismatch seed, and whose comparator noise is an estimate from `.noise`. The figures were printed by one run of `.ci/run` on a clean clone of commit ccb953f, whose later commits change only documents and the datasheet scripts, and CI prints them again on every run. Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty. The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The extracted wiring adds 20.0 fF to XP, 19.7 fF to XN, 8.3 fF to LP and 8.2 fF 
 
 The model's block runs measured a top-plate parasitic of 0.70% of the array at typical (0.68% at ss, 0.73% at ff), and a comparator input noise of 0.15 to 0.22 mV rms (estimate from `.noise`, the larger of 0.5 V and 0 V common mode, integrated over the 16 to 63 ns from the clock edge to the pre-latch's onset), below the 0.35 mV budget. The model's SNDR lies within 0.8 dB of the 61.5 dB that an ideal 10-bit converter gives at this amplitude, and the model agrees with the transistors on every input within one code.
 
-Four budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner, because the comparator's pre-latch is released 40 to 60 ns after the clock falls. The comparator takes 0.76 pJ a decision at typical and 2.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. The logic takes 3.75 uW against 3.0 uW (`doc/failures/logic-power-budget.md`). `adc_dc` costs more than its 6 CPU-minutes a run, and a model run about its 30 CPU-seconds (27 s at tt, 31 s at ss and 30 s at ff on average in CI).
+Five budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner, because the comparator's pre-latch is released 40 to 60 ns after the clock falls. The comparator takes 0.76 pJ a decision at typical and 2.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. The logic takes 3.75 uW against 3.0 uW (`doc/failures/logic-power-budget.md`). `adc_dc` costs more than its 6 CPU-minutes a run, and a model run more than its 30 CPU-seconds in CI (32 to 40 s on average at the three corners, 22 s at typical on a quiet machine), nearly all of it in the comparator's transistor decisions.
 
 ## Ports
 
@@ -124,21 +124,21 @@ Every bench feeds its signals through a real source impedance with real edges (5
 
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
-| `comp_speed` | deck | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and its wiring estimate; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations) | 70 s at tt_1p20_27 |
-| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 65 s on average over the 90 runs of CI, 52 to 93 s (87 decisions at tt_1p20_27) |
+| `comp_speed` | deck | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and its wiring estimate; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations) | 83 to 87 s wall in CI (70 s at tt_1p20_27 alone) |
+| `comp_trim` | command, `benches/comp_trim.py` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 75 s on average over the 90 runs of CI, 55 to 97 s (87 decisions and 53 s at tt_1p20_27 alone) |
 | `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr | 69 s at tt_1p20_27 |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 17 min a run in CI, wall time with a core of its own |
-| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 435 and 444 s in CI |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 19 min a run in CI, wall time |
+| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 470 and 511 s in CI |
 | `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator configuration) | seconds |
-| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 27 s at tt, 31 s at ss and 30 s at ff on average over the 90 runs of CI, 21 to 42 s |
-| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted comparator) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlist, at word 0 | model_agreement | 1030 s in CI (872 s alone, of which 30 s for the block runs) |
+| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 32 s at tt, 40 s at ss and 35 s at ff on average over the 90 runs of CI, 26 to 49 s (22 s at tt_1p20_27 alone) |
+| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted comparator) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlist, at word 0 | model_agreement | 1077 s in CI (872 s alone, of which 30 s for the block runs) |
 | `logic` | command, `benches/logic.py`, no corners | `rtl/lulsar_sar.sv` around the model in Icarus: 1050 conversions with every code, over-range inputs, phase and DRDY checks, resets in five phases and from power-up; unknown outputs after reset | logic_bench, logic_reset | 1 s |
-| `flow` | command, `flow/run_flow.py`, no corners | the kit's stock OpenROAD flow on the logic at 1.2 MHz, slow and fast corners with a 5% derate, slack of the routed design at each corner, router violations, power at the typical library with the activity of 20 simulated conversions | logic_setup_slack, logic_hold_slack, logic_route, power_logic | 90 s in CI, 76 s wall |
+| `flow` | command, `flow/run_flow.py`, no corners | the kit's stock OpenROAD flow on the logic at 1.2 MHz, slow and fast corners with a 5% derate, slack of the routed design at each corner, router violations, power at the typical library with the activity of 20 simulated conversions | logic_setup_slack, logic_hold_slack, logic_route, power_logic | 96 s in CI, 81 s wall |
 | `adc_sine` | deck with d_cosim, `make crossings` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up | none, recorded in `doc/crossings.md` | about 7 min |
 
-`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`). The CPU times of `comp_speed` and `switch_sfdr` were measured with `/usr/bin/time` on a machine loaded by other runs, so read them as ±10%. Those of `comp_trim` and `trim_pins` are the ngspice CPU time that the benches print, and that of `adc_dc` is the wall time of each run in CI, where every run has a core of its own.
+`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns so that the kit's models converge through every decision. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`). Times marked "in CI" come from the run named below, where every core was busy, so they run 10 to 60% above those of a quiet machine. Those of the command benches are the CPU time that each bench prints for its children, and those of the decks are the wall time of each run. The time of `switch_sfdr` was measured with `/usr/bin/time` on a quiet machine.
 
-`.ci/run` on a clean clone of this revision (RUN_NAME) took CI_MINUTES minutes on 8 cores, with an empty HOME, against the 30 minutes that the specification aims at. Counted as the phases that `signoff` runs one after another, the build and pytest took about one minute, the converter's spec runs SPEC_MINUTES minutes and its fault phase FAULT_MINUTES minutes (the four faults side by side on two cores each: 30 `model` runs under the DAC fault, 2 `trim_pins` runs, 3 `switch_sfdr` runs and the logic bench). The comparator's configuration ran beside them on one core and took about five minutes. The spec runs hold about 210 core-minutes, 26 minutes on eight cores if they were packed, but `signoff` starts them in row order, so the single 17-minute `model_agreement` run starts only after the 90 `comp_trim` and 90 `model` runs have started, 26 minutes in, and ends the phase (`doc/failures/ci-wall-time.md`).
+`.ci/run` on a clean clone of commit ccb953f took 56 minutes on 8 cores, with an empty HOME, against the 30 minutes that the specification aims at. Counted as the phases that `signoff` runs one after another, the build and pytest took about one minute, the converter's spec runs 47 minutes and its fault phase 8.4 minutes (the four faults side by side on two cores each: 30 `model` runs under the DAC fault, 2 `trim_pins` runs, 3 `switch_sfdr` runs and the logic bench). The comparator's configuration ran beside them on one core and took about five minutes. The spec runs hold about 210 core-minutes, 26 minutes on eight cores if they were packed, but `signoff` starts them in row order, so the single 17-minute `model_agreement` run starts only after the 90 `comp_trim` and 90 `model` runs have started, 29 minutes in, and ends the phase (`doc/failures/ci-wall-time.md`).
 
 The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/layout_rules.py`, `lulsar/model.py`, `lulsar/blocks.py`, `lulsar/flow_reports.py`, `benches/logic.py` and the datasheet scripts) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
 

@@ -59,7 +59,7 @@ The majority vote matters: with a single conversion a step, the comparator's noi
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (RUN_NAME). Ranges are over the 30 mismatch seeds where a row has them, and worst cases are over the three corners.
+All figures come from one run of `.ci/run` on a clean clone (commit ccb953f). Ranges are over the 30 mismatch seeds where a row has them, and worst cases are over the three corners.
 
 | Parameter | Conditions | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -89,6 +89,8 @@ All figures come from one run of `.ci/run` on a clean clone (RUN_NAME). Ranges a
 The sources are: **extracted**, the comparator's netlist extracted from its layout with the switches, arrays and drivers as schematics with estimated wire loads; **schematic**, all blocks as schematics; **model**, the real-number model `model/lulsar_model.sv` with its parameters from block runs of the same netlist at the same corner and mismatch seed. The model's comparator noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The model holds no sampling distortion or hold droop, which `switch_sfdr` bounds on transistors.
 
 ## Curves
+
+The curves were plotted by `scripts/plot_datasheet.py` (`make datasheet`) from the same CI run as the results table.
 
 The output spectrum of the model at the run and seed with the least SNDR:
 

@@ -1,6 +1,6 @@
 # CI over its 30-minute aim
 
-CI aims at 30 minutes on 8 cores. With the model, the logic and the flow in, `.ci/run` on a clean clone took 52 minutes in its first whole run, counted as phases: about one minute of build and pytest, 42.5 minutes of the converter's spec runs and 9 minutes of faults. The comparator's configuration runs beside them on one core.
+CI aims at 30 minutes on 8 cores. With the model, the logic and the flow in, `.ci/run` on a clean clone took 52 minutes in its first whole run, counted as phases: about one minute of build and pytest, 42.5 minutes of the converter's spec runs and 9 minutes of faults. The run of commit ccb953f, which passed, took 56 minutes: 47 minutes of spec runs and 8.4 minutes of faults. The comparator's configuration runs beside them on one core.
 
 ## Cause
 
