@@ -61,8 +61,9 @@ pytest: cosim model
 
 # Run every sign-off configuration whole
 # The drawn blocks' configurations (DRC on one thread, LVS, extraction, their
-# benches and layout faults) run one after another on one core beside the
-# converter's, which takes all eight.
+# benches and layout faults) run one after another on one worker beside the
+# converter's, which takes a worker for every core.
+JOBS := $(shell nproc)
 BLOCK_CONFIGS := signoff/lulsar_comparator.toml signoff/lulsar_cdac.toml signoff/lulsar_dac_driver.toml
 
 signoff: cosim model check-cdac layout
@@ -74,7 +75,7 @@ signoff: cosim model check-cdac layout
 	    signoff run $$config -j 1 > build/signoff-$$name.log 2>&1 || echo $$config >> build/signoff-blocks.failed; \
 	  done ) & blocks=$$!; \
 	echo "== signoff run signoff/lulsar.toml"; \
-	signoff run signoff/lulsar.toml -j 8 || status=1; \
+	signoff run signoff/lulsar.toml -j $(JOBS) || status=1; \
 	wait $$blocks; \
 	for config in $(BLOCK_CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -1,6 +1,7 @@
 lulsar converter, 16 DC inputs from power-up with two resets
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lulsar_adc.sp
+.include $ROOT/benches/step_pacer.sp
 .model lulsar_sar_logic d_cosim simulation="$ROOT/build/cosim/lulsar_sar_cosim.so"
 
 * timing
@@ -92,11 +93,16 @@ XL1 dout1 0 cparasitic c=2f
 XL0 dout0 0 cparasitic c=2f
 XLR drdy 0 cparasitic c=2f
 
+* step at most 2 ns from 2 ns to 152 ns after each clock fall
+* A step that spans a latch's regeneration can send the kit's PSP model to NaN
+* (doc/failures/moving-input-timestep.md). Every stop seen fell within 70 ns
+* of a fall and the main latch follows the pre-latch's release at 85 to 115 ns,
+* so the window covers both, and the rest of the cycle runs at 10 ns.
+Xpacer step_pacer delay={tclk0+tclk/2+2n} window=150n period={tclk} fpace=15meg
+
 * Start from zero with uic, since the supplies ramp from zero and an operating
-* point would leave the SR latch wherever the solver fell. Keep the step at
-* 2 ns: with the default 10 ns the kit's models failed to converge during a
-* decision at ss_1p08_m10 and ff_1p32_70 ("timestep too small").
-.tran 10n {tend} 0 2n uic
+* point would leave the SR latch wherever the solver fell.
+.tran 10n {tend} 0 10n uic
 
 .control
 set num_threads=1

@@ -75,7 +75,6 @@ set num_threads=1
 * 0.6 mV of numerical offset at 0 V common mode. Each transient starts from
 * the reset operating point, reached by gmin stepping as in comp_trim.
 option noinit noopiter reltol=2e-5
-save v(clk) v(outp) v(outn) i(vsupply) v(inp) i(vsense) v(xdut.tail) v(xdut.xp) v(xdut.xn) v(xdut.lp) v(xdut.ln) v(xdut.pre_enable)
 
 let vdd_value = @vsupply[dc]
 let half = vdd_value / 2
@@ -89,16 +88,31 @@ let common_modes[5] = 0
 let overdrive = 0.6e-3
 let resolution = 0.05e-3
 let search_limit = 50e-3
-* Read each search decision 300 ns in, within the 417 ns that the converter
-* gives one. At ss, 1.08 V and -10 C an input within 0.1 mV of the threshold
-* takes more than 120 ns.
+
+* space the first search's probes 1 mV apart, and later ones by the largest
+* binary fraction of that within the resolution
+let first_spacing = 1e-3
+let fine_spacing = first_spacing
+while fine_spacing gt resolution
+  let fine_spacing = fine_spacing / 2
+end
+
+* End each search decision 5 ns after SET or CLEAR rises, and fail one that
+* has neither by 300 ns, within the 417 ns that the converter gives one. At
+* ss, 1.08 V and -10 C an input within 0.1 mV of the threshold takes more
+* than 120 ns.
 let decision_stop = 300e-9
+let settle = 5e-9
 let cycle_start = 5e-9
 let cycle_stop = 5e-9 + 833.333e-9
 let window = 410e-9
 
 * Keep the step at 1 ns. With 20 ns steps the solver flipped the idle SR
-* latch at ss_1p08_m10 some 25 ns before the decision, which read as fast.
+* latch at ss_1p08_m10 some 25 ns before the decision, which read as fast,
+* and with 2 ns steps the pre-latch margin there moved by up to 0.8 tau.
+* Leave out the converter decks' rshunt as well. The tail node floats on
+* leakage in reset, and 1 Tohm to ground pulls it from 0.49 V to 0.25 V at
+* ss_1p08_m10, which slows the decision by 2.6 ns.
 let max_step = 1e-9
 
 let times = vector(12)
@@ -113,91 +127,100 @@ let k = 0
 while k lt 6
   let cm = common_modes[k]
 
-  * bracket the threshold about the last one, then bisect it
-  let width = 1e-3
-  let low = guess - width
-  let high = guess + width
+  * Probe the last threshold, step away from it, doubling the spacing, until
+  * the decision changes, then bisect. Every probe lies on the fine grid about
+  * the last threshold, so a common mode whose threshold moves by less than
+  * one fine spacing costs two decisions.
+  if k = 0
+    let spacing = first_spacing
+  else
+    let spacing = fine_spacing
+  end
+  let diff = guess
   let low_known = 0
   let high_known = 0
   let searching = 1
   let search_failed = 0
   while searching = 1
-    if high_known = 0
-      let diff = high
-    else
-      if low_known = 0
-        let diff = low
-      else
-        let diff = (low + high) / 2
-      end
-    end
     if abs(diff) gt search_limit
       echo "common mode $&cm V: no threshold within 50 mV"
       let search_failed = 1
       break
     end
 
-    * decide once from reset with OUTP preset low
+    * Decide once from reset with OUTP preset low, and run on until the SR
+    * latch has settled. Note that delete all drops the save list as well, so
+    * every transient names its own vectors.
     let vp = cm + diff / 2
     let vn = cm - diff / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
     alter vpresetp dc = 0
     alter vpresetn dc = $&vdd_value
+    delete all
+    save v(outp) v(outn) v(xdut.set) v(xdut.clear)
+    stop when v(xdut.set) > $&half
+    stop when v(xdut.clear) > $&half
     tran 1n $&decision_stop 0 $&max_step
     set run = $curplot
     setplot const
+    let decided_at = {$run}.time[length({$run}.time) - 1]
+    let settle_stop = decided_at + settle
+    delete all
+    if decided_at lt 0.99 * decision_stop
+      stop when time > $&settle_stop
+      resume
+      delete all
+      setplot const
+    end
     let last = length({$run}.time) - 1
     let end_time = {$run}.time[last]
     let out_p = {$run}.v(outp)[last]
     let out_n = {$run}.v(outn)[last]
+    let set_level = {$run}.v(xdut.set)[last]
+    let clear_level = {$run}.v(xdut.clear)[last]
     destroy $run
     let decisions = decisions + 1
     let positive = (out_p gt 0.8 * vdd_value) & (out_n lt 0.2 * vdd_value)
+    let positive = positive & (set_level gt 0.8 * vdd_value) & (clear_level lt 0.2 * vdd_value)
     let negative = (out_n gt 0.8 * vdd_value) & (out_p lt 0.2 * vdd_value)
-    if (end_time lt 0.99 * decision_stop) | (positive = negative)
-      echo "common mode $&cm V: no clean decision at $&diff V (OUTP $&out_p V, OUTN $&out_n V)"
+    let negative = negative & (clear_level gt 0.8 * vdd_value) & (set_level lt 0.2 * vdd_value)
+    if (end_time lt settle_stop) | (positive = negative)
+      echo "common mode $&cm V: no clean decision at $&diff V (OUTP $&out_p V, OUTN $&out_n V, SET $&set_level V, CLEAR $&clear_level V)"
       let search_failed = 1
       break
     end
 
-    * move the bracket, widening it until both ends are known
-    if high_known = 0
-      if positive
-        let high_known = 1
-      else
-        let low = high
-        let low_known = 1
-        let high = high + width
-        let width = 2 * width
-      end
+    * step on until both sides are known, then halve the bracket
+    if positive
+      let high = diff
+      let high_known = 1
     else
-      if low_known = 0
-        if negative
-          let low_known = 1
-        else
-          let high = low
-          let low = low - width
-          let width = 2 * width
-        end
+      let low = diff
+      let low_known = 1
+    end
+    if low_known = 0
+      let diff = high - spacing
+      let spacing = 2 * spacing
+    else
+      if high_known = 0
+        let diff = low + spacing
+        let spacing = 2 * spacing
       else
-        if positive
-          let high = diff
+        if high - low le resolution
+          let searching = 0
         else
-          let low = diff
+          let diff = (low + high) / 2
         end
       end
-    end
-    if (low_known = 1) & (high_known = 1) & (high - low le resolution)
-      let searching = 0
     end
   end
 
-  let threshold = (low + high) / 2
   if search_failed
     let threshold = 1e6
     let thresholds[k] = 1e6
   else
+    let threshold = (low + high) / 2
     let guess = threshold
     let thresholds[k] = threshold * 1e3
   end
@@ -224,6 +247,8 @@ while k lt 6
       alter vinn dc = $&vn
       alter vpresetp dc = $&preset_p
       alter vpresetn dc = $&preset_n
+      delete all
+      save v(clk) v(outp) v(outn) i(vsupply) v(xdut.tail) v(xdut.xp) v(xdut.xn) v(xdut.pre_enable)
       tran 1n $&cycle_stop 0 $&max_step
       set run = $curplot
 
@@ -325,6 +350,8 @@ end
 * input capacitance in reset, at 0.5 V common mode
 alter vinp dc = 0.5
 alter vinn dc = 0.5
+delete all
+save v(inp) i(vsense)
 ac lin 1 1meg 1meg
 let input_cap = abs(imag(i(vsense))) / (2 * pi * 1e6 * abs(v(inp))) * 1e15
 echo "input_capacitance_ff = $&input_cap"

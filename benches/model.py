@@ -30,6 +30,18 @@ TABLE_RESOLUTION_MV = 0.1
 END_BRACKET_MV = comp_trim.STEP_BRACKET_MV
 END_RESOLUTION_MV = comp_trim.STEP_RESOLUTION_MV
 
+# Expected offsets, which only order the decisions of each bisection. The
+# offset at an end of the range strays from the mean step by up to 0.5 mV,
+# more the more units lie between it and the held word.
+RANGE_STEP_MV = comp_trim.RANGE_STEP_MV
+RESIDUAL_SPREAD_MV = 0.15
+FIRST_END_SPREAD_MV = 0.1
+END_SPREAD_PER_WORD_MV = 0.01
+SECOND_END_SPREAD_MV = 0.3
+CORNER_SPREAD_MV = 0.2
+FIRST_CM_SPREAD_MV = comp_trim.FIRST_CM_SPREAD_MV
+CM_SPREAD_MV = comp_trim.CM_SPREAD_MV
+
 NOISE_COMMON_MODES = (0.5, 0.0)
 BENCH_VOTES = 1
 
@@ -38,16 +50,27 @@ def say(text):
     print(f"  {text}", flush=True)
 
 
-def threshold(bench, cm, guess_mv, bracket_mv, resolution_mv):
+def threshold(bench, cm, guess_mv, bracket_mv, resolution_mv, expect=None):
     return trim.find_threshold(
         lambda mv: bench.decide(cm, mv * 1e-3),
         guess_mv - bracket_mv, guess_mv + bracket_mv, resolution_mv,
-        report=say)
+        report=say, expect=expect)
+
+
+def expected_end(trimmed, word, ends, end_word):
+    """Return (centre, spread) of the offset at an end word of the range."""
+    if not ends:
+        distance = abs(end_word - word)
+        return (trimmed + RANGE_STEP_MV * (end_word - word),
+                FIRST_END_SPREAD_MV + END_SPREAD_PER_WORD_MV * distance)
+    (other, offset), = ends.items()
+    return offset + RANGE_STEP_MV * (end_word - other), SECOND_END_SPREAD_MV
 
 
 def comparator_runs(run_dir, header, netlist, pdk_root, corner_vdd, corner_temp):
     """Find the word as production does, then measure what the model holds."""
     comp_trim.write_run_files(run_dir, header, netlist, pdk_root)
+    started = cpu_seconds()
     bench = comp_trim.ComparatorBench(run_dir)
     figures = {}
     try:
@@ -64,21 +87,26 @@ def comparator_runs(run_dir, header, netlist, pdk_root, corner_vdd, corner_temp)
         figures["word_held"] = word
         print(f"trim_word_transistor = {word}", flush=True)
 
-        # Measure the held word's offset where production trims
+        # Measure the held word's offset where production trims. The search
+        # ends on its last trial word, which need not be the word found.
         print(f"offset at word {word:+d}, 27 C, 1.2 V, 0.5 V", flush=True)
+        bench.configure(word=word)
         trimmed = threshold(bench, TRIM_CM, RESIDUAL_GUESS_MV,
-                            RESIDUAL_BRACKET_MV, TABLE_RESOLUTION_MV)
+                            RESIDUAL_BRACKET_MV, TABLE_RESOLUTION_MV,
+                            expect=(RESIDUAL_GUESS_MV, RESIDUAL_SPREAD_MV))
         figures["offset_trim_mv"] = trimmed
         print(f"offset_trim_mv = {trimmed:.4f}", flush=True)
 
-        # Measure the step between the ends of the range
+        # Measure the step between the ends of the range, the end nearer the
+        # held word first
         ends = {}
-        for end_word in STEP_WORDS:
+        for end_word in sorted(STEP_WORDS, key=lambda end: abs(end - word)):
             print(f"offset at word {end_word:+d}, 27 C, 1.2 V, 0.5 V", flush=True)
             bench.configure(word=end_word)
             ends[end_word] = threshold(
                 bench, TRIM_CM, trimmed + NOMINAL_STEP_MV * (end_word - word),
-                END_BRACKET_MV, END_RESOLUTION_MV)
+                END_BRACKET_MV, END_RESOLUTION_MV,
+                expect=expected_end(trimmed, word, ends, end_word))
         low, high = STEP_WORDS
         step = (ends[high] - ends[low]) / (high - low)
         if step <= 0.0:
@@ -90,25 +118,32 @@ def comparator_runs(run_dir, header, netlist, pdk_root, corner_vdd, corner_temp)
         bench.configure(temp=corner_temp, vdd=corner_vdd, word=word)
         at_trim = (corner_temp, corner_vdd) == (TRIM_TEMP, TRIM_VDD)
         table = []
-        guess, bracket = trimmed, CORNER_BRACKET_MV
+        guess, bracket, spread = trimmed, CORNER_BRACKET_MV, CORNER_SPREAD_MV
         for cm in model.COMMON_MODES:
             if at_trim and cm == TRIM_CM:
                 offset = trimmed
             else:
                 print(f"offset at word {word:+d}, {corner_temp:g} C, "
                       f"{corner_vdd} V, {cm} V", flush=True)
-                offset = threshold(bench, cm, guess, bracket, TABLE_RESOLUTION_MV)
+                offset = threshold(bench, cm, guess, bracket, TABLE_RESOLUTION_MV,
+                                   expect=(guess, spread))
             table.append(offset)
             print(f"offset_cm_mv = {offset:.4f}", flush=True)
             guess, bracket = offset, TABLE_BRACKET_MV
+            spread = FIRST_CM_SPREAD_MV if len(table) == 1 else CM_SPREAD_MV
         figures["offset_table_mv"] = table
     finally:
-        print(f"{bench.decisions} comparator decisions, {bench.retries} retried",
-              flush=True)
+        print(f"comparator: {bench.summary()}", flush=True)
         code = bench.close()
+        print(f"comparator CPU time {cpu_seconds() - started:.1f} s", flush=True)
     if code != 0:
         raise NgspiceError(f"ngspice exited with {code}")
     return figures
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
 
 
 def block_runs(run_dir, header, netlist, pdk_root, vdd, temp):
@@ -213,8 +248,7 @@ def main():
         print(f"model failed: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"CPU time: ngspice and model {children.ru_utime + children.ru_stime:.1f} s, "
+        print(f"CPU time: ngspice and model {cpu_seconds():.1f} s, "
               f"bench {time.process_time() - started:.1f} s", flush=True)
     return 0
 

@@ -30,6 +30,7 @@ lulsar converter, 16 DC inputs for the model's agreement
 .include {netlist}
 .include {stdcells}
 .include {adc}
+.include {pacer}
 .model lulsar_sar_logic d_cosim simulation="{cosim}"
 
 .param tclk=833.333n tconv={{12*tclk}} tclk0=2.5u
@@ -65,8 +66,10 @@ XADC vdd 0 vref vinp vinn clk rst_n trim5 trim4 trim3 trim2 trim1 trim0
 
 {output_loads}
 
-* Start from zero with uic, with the step, trtol and current tolerance of adc_dc
-.tran 10n {{tend}} 0 2n uic
+* Start from zero with uic, with the step plan, trtol and current tolerance
+* of adc_dc
+Xpacer step_pacer delay={{tclk0+tclk/2+2n}} window=150n period={{tclk}} fpace=15meg
+.tran 10n {{tend}} 0 10n uic
 
 .control
 set num_threads=1
@@ -102,6 +105,7 @@ def write_deck(run_dir, header, netlist, pdk_root):
         deck.write(DECK.format(
             header=header, netlist=netlist, stdcells=stdcells,
             adc=os.path.join(ROOT, "spice", "lulsar_adc.sp"),
+            pacer=os.path.join(ROOT, "benches", "step_pacer.sp"),
             cosim=COSIM_LIBRARY, levels=LEVELS, data=DATA_FILE,
             inp_steps=steps("+"), inn_steps=steps("-"),
             trim_resistors="\n".join(f"R{pin} trim_src {pin} 1k" for pin in pins),

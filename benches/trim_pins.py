@@ -19,10 +19,12 @@ from lulsar.ngspice import NgspiceError, Session  # noqa: E402
 COSIM_LIBRARY = os.path.join(ROOT, "build", "cosim", "lulsar_sar_cosim.so")
 DECK_NAME = "trim_pins.sp"
 OUTPUT_STEP = 10e-9
-# Limit the step during regeneration and take 10 pA as the absolute current
-# tolerance, as adc_dc does, so that the kit's models converge on every
-# decision whatever the input does
-MAX_STEP = 2e-9
+# Pace the step during the decisions, take 10 pA as the absolute current
+# tolerance and set trtol to 2 in place of the 1 that XSPICE forces, as
+# adc_dc does, so that the kit's models converge on every decision whatever
+# the input does
+MAX_STEP = 10e-9
+PACER = os.path.join(ROOT, "benches", "step_pacer.sp")
 
 # The differential input offset comes from the row's offset_mv parameter,
 # one run for each. The row's two offsets lie about half a step inside the
@@ -39,10 +41,14 @@ DECK = """\
 .include {netlist}
 .include {stdcells}
 .include {adc}
+.include {pacer}
 .model lulsar_sar_logic d_cosim simulation="{cosim}"
 
 * timing
 .param tclk={clock_period} tclk0={clock_start} trel={release}
+
+* step at most 2 ns in each decision, as in adc_dc
+Xpacer step_pacer delay={{tclk0+tclk/2+2n}} window=150n period={{tclk}} fpace=15meg
 
 * supplies, ramped from zero
 VVDD vdd_src 0 pwl(0 0 {ramp} {{vdd}})
@@ -99,7 +105,7 @@ def write_deck(run_dir, header, netlist, pdk_root, timing):
     with open(os.path.join(run_dir, DECK_NAME), "w") as deck:
         deck.write(DECK.format(
             header=header, netlist=netlist, stdcells=stdcells,
-            adc=os.path.join(ROOT, "spice", "lulsar_adc.sp"),
+            adc=os.path.join(ROOT, "spice", "lulsar_adc.sp"), pacer=PACER,
             cosim=COSIM_LIBRARY, clock_period=f"{CLOCK_PERIOD:.6e}",
             clock_start=f"{timing.clock_start:.6e}",
             release=f"{timing.release:.6e}", ramp=f"{SUPPLY_RAMP:.3e}",
@@ -145,7 +151,7 @@ def converter_words(run_dir, vdd, timing, offsets):
     session = Session(DECK_NAME, run_dir, os.path.join(run_dir, "converter.log"))
     words = {}
     try:
-        session.command("set num_threads=1", "set norefvalue",
+        session.command("set num_threads=1", "set norefvalue", "set xtrtol=2",
                         "option abstol=1e-11")
         run = PausedTransient(session, OUTPUT_STEP, timing.end(conversions),
                               SEARCH_VECTORS, MAX_STEP)

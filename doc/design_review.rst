@@ -402,3 +402,86 @@ plan.
      - Budget 0.05 mm2, the logic as a strip, areas of the drawn cells as
        signoff measures them.
      - The datasheet's area table.
+
+Review of the drawn arrays and drivers
+--------------------------------------
+
+The landed design with the arrays and drivers drawn was read against the
+plan for the macro, with a CI run on a clean clone and runs outside the
+project of the release stage, the drivers on the extracted array, and the
+whole CI's CPU time. R17 to R21 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The comparator takes 1.0 pJ a decision at typical and 3.0 pJ at
+       ff_1p32_70 against the plan's 0.3 pJ. The release stage alone draws
+       0.29 pJ a cycle at typical and 1.04 pJ at ff_1p32_70, most of it in
+       the minimum inverter XPD2/XND2, whose input DELAY1 ramps slowly
+       through the window where both its devices conduct and keeps rising
+       after the release.
+     - moderate
+     - ``comp_speed`` prints the energy a decision by part at each corner;
+       a release stage that switches cleanly and nothing that holds
+       current after the decision; a row of the project's own on the
+       energy a decision, 0.3 pJ at typical and 0.45 pJ at the other two
+       corners.
+     - Not built yet: the comparator is not yet redesigned for its
+       energy, and the energy row is not yet written.
+   * - R18
+     - ``driver_step`` loads each bit with schematic capacitors, not with
+       the extracted array, whose bit 8 bus has about 1.6 pF to its
+       neighbours and whose BD holds the dummy ring and the shield on one
+       small device. With both cells extracted the top plate settles after
+       a bit 4 step more slowly than after the bit 8 step that the bench
+       takes, and BD is kicked to 0.45 V and recovers within 1 mV only after
+       54.5 ns at typical and 67.3 ns at ss_1p08_m10.
+     - moderate
+     - A bench in the converter's configuration steps bit 8 and bit 4 of the
+       extracted drivers into the extracted array through the 100 ohm
+       reference source and watches BD and the quiet bits, held by a row at
+       100 ns; the drivers' own bench takes its loads from the array's
+       extraction; BD's driver is sized for its load.
+     - Not built yet: the bench and its row come with the drawn switches
+       and the joins.
+   * - R19
+     - The floorplan's joins can't be made by abutment: the array's bit
+       buses leave it at a 0.6 um pitch at its lower left corner, while the
+       drivers' B pins sit at an 11.3 um pitch over a top edge wider than
+       the array, and the top-plate exits lie beside the axis. A top cell
+       would need analog wiring that no listed cell holds, so no bench
+       would extract it.
+     - serious
+     - Bus stubs down to pins on the array's lower edge at the drivers'
+       pitch, the drivers redrawn at the array's width under them, and each
+       switch cell carrying its side's top-plate route from the array's exit
+       to the comparator. A table of the cells' placements and a test that
+       each join meets.
+     - Not built yet: the stubs, the redrawn drivers and the join test
+       come with the drawn switches.
+   * - R20
+     - Conversion on demand: with the clock gated on the logic's end of
+       conversion, DRDY stays high through the idle; a START from another
+       clock domain goes straight into the state register; an idle of
+       10 ms at the converter's step would cost about 13 CPU-hours a run.
+     - moderate
+     - Gate only after the edge that drops DRDY, bring START in through a
+       two-flop synchroniser on the free-running clock, and simulate the
+       idle with the clock stopped and a long step limit, then run the
+       conversion from its saved node voltages.
+     - Not built yet: the START mode is not designed.
+   * - R21
+     - CI's process tree used about 270 CPU-minutes on eight cores. A
+       machine of this project's kind may have two cores, where that is
+       about 135 minutes of wall time against CI's limit of 120, and the
+       macro's configuration would add more.
+     - serious
+     - CI_COST_FIX
+     - CI_COST_COVER

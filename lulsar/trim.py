@@ -6,6 +6,8 @@ BITS = 6
 WORD_MIN = -(1 << (BITS - 1))
 WORD_MAX = (1 << (BITS - 1)) - 1
 SILICON_VOTES = 63
+# Chance that an expected threshold lies anywhere in its bracket instead
+UNEXPECTED = 0.05
 
 
 class TrimError(RuntimeError):
@@ -67,29 +69,54 @@ def trim_search(decide, votes=SILICON_VOTES, report=None):
     return word
 
 
-def find_threshold(decide, low, high, resolution, widen=4, report=None):
+def find_threshold(decide, low, high, resolution, widen=4, report=None,
+                   expect=None):
     """Bisect the input at which the decision flips from low to high.
 
     decide(x) returns True when OUTP goes high at input x. The bracket is
-    centred on a guess, so its ends are decided only when the halving never
-    left them. A threshold found outside moves the bracket beyond that end
-    with twice the span, at most widen times. The midpoint of a final
-    bracket no wider than resolution is returned.
+    split into cells no wider than resolution, and the midpoint of the cell
+    that holds the flip is returned. The bracket is halved, and its ends are
+    decided only when the halving never left them. A flip found outside
+    moves the bracket beyond that end with twice the span, on the same
+    cells, at most widen times.
+
+    expect=(centre, spread) widens the bracket on the same cells until it
+    holds centre, then splits it where half the chance of the flip lies on
+    either side rather than in the middle. The flip is taken to lie near
+    centre, within about spread, and anywhere in the bracket with a small
+    chance. The cell found is the same, in fewer decisions when the flip
+    lies where it was expected.
     """
     if not high > low or resolution <= 0:
         raise TrimError(f"bad bracket {low}..{high} or resolution {resolution}")
+    # Allow for rounding in the bracket, so that 0.4 mV at 0.05 mV is always
+    # 8 cells and never 16
+    steps = max(0, math.ceil(math.log2((high - low) / resolution) - 1e-9))
+    width = (high - low) / (1 << steps)
+    if expect is not None:
+        centre, spread = expect
+        if not (math.isfinite(centre) and 0 < spread < math.inf):
+            raise TrimError(f"bad expected threshold {centre} with spread {spread}")
+
+        # Double the bracket on the same cells until it holds the expected
+        # threshold with two spreads to spare
+        while centre - 2 * spread < low:
+            low -= high - low
+        while centre + 2 * spread > high:
+            high += high - low
     lower_known = upper_known = False
     for attempt in range(widen + 1):
-        lower, upper = low, high
+        cells = round((high - low) / width)
 
-        # Halve the bracket
-        steps = max(0, math.ceil(math.log2((upper - lower) / resolution)))
-        for _ in range(steps):
-            middle = 0.5 * (lower + upper)
-            if decide(middle):
-                upper, upper_known = middle, True
+        # Split the bracket down to one cell
+        first, last = 0, cells
+        while last - first > 1:
+            middle = split(first, last, low, high, width, expect)
+            if decide(low + middle * width):
+                last, upper_known = middle, True
             else:
-                lower, lower_known = middle, True
+                first, lower_known = middle, True
+        lower, upper = low + first * width, low + last * width
 
         # Confirm an end that was never left
         span = high - low
@@ -111,3 +138,21 @@ def find_threshold(decide, low, high, resolution, widen=4, report=None):
         return threshold
     raise TrimError(f"no decision flip found near {low}..{high} after "
                     f"moving the bracket {widen} times")
+
+
+def split(first, last, low, high, width, expect):
+    """Return the grid index between first and last to decide next."""
+    if expect is None:
+        return (first + last) // 2
+    centre, spread = expect
+
+    def chance(x):
+        # Chance that the flip lies below x: mostly normal about centre,
+        # with a floor spread evenly over the bracket
+        normal = 0.5 * (1.0 + math.erf((x - centre) / (spread * math.sqrt(2.0))))
+        return (1.0 - UNEXPECTED) * normal + UNEXPECTED * (x - low) / (high - low)
+
+    half = 0.5 * (chance(low + first * width) + chance(low + last * width))
+    return min(range(first + 1, last),
+               key=lambda index: (abs(chance(low + index * width) - half),
+                                  abs(2 * index - first - last)))

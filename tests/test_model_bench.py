@@ -40,6 +40,9 @@ class FakeComparator:
     def close(self):
         return 0
 
+    def summary(self):
+        return f"{self.decisions} decisions"
+
 
 @pytest.fixture
 def fake(monkeypatch):
@@ -74,3 +77,23 @@ def test_word_found_before_the_table(fake, tmp_path, corner):
     assert figures["trim_step_mv"] == pytest.approx(0.4, abs=0.01)
     offsets = figures["offset_table_mv"]
     assert offsets[-1] - offsets[0] == pytest.approx(0.25, abs=0.1)
+
+
+def test_held_word_is_measured_not_the_last_trial(fake, monkeypatch, tmp_path):
+    # 3.7 mV + 0.4 mV x word is below zero first at word -10, and the
+    # search's last trial is -9, which reads low
+    def build(run_dir):
+        fake.append(FakeComparator(run_dir, offset_mv=3.7))
+        return fake[-1]
+
+    monkeypatch.setattr(comp_trim, "ComparatorBench", build)
+    figures = model_bench.comparator_runs(str(tmp_path), "h", "n", "k", 1.2, 27.0)
+    log = fake[0].log
+    trials = [entry[2] for entry in log if entry[3] == 0.5 and entry[4] == 0.0]
+    print(f"trial words {trials}, held word {figures['word_held']}")
+    assert figures["word_held"] == -10
+    assert trials[-1] == -9
+    assert figures["offset_trim_mv"] == pytest.approx(-0.3, abs=0.05)
+    offsets = figures["offset_table_mv"]
+    assert offsets[0] == figures["offset_trim_mv"]
+    assert offsets[1] - offsets[0] == pytest.approx(0.125, abs=0.1)

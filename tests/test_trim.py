@@ -166,6 +166,92 @@ def test_bisection_rejects_a_stuck_comparator():
         trim.find_threshold(lambda x: False, -1.0, 1.0, 0.05)
 
 
+@pytest.mark.parametrize("guess", [0.3375, -0.625, 0.075])
+def test_bracket_cells_do_not_depend_on_rounding(guess):
+    # 0.4 mV at 0.05 mV is 8 cells of 0.05 mV, whatever the last bit of the
+    # bracket's width
+    calls = []
+    threshold = guess + 0.061
+
+    def decide(x):
+        calls.append(x)
+        return x > threshold
+
+    found = trim.find_threshold(decide, guess - 0.2, guess + 0.2, 0.05)
+    print(f"bracket {guess} +- 0.2 mV: {len(calls)} decisions, {found:+.4f} mV")
+    assert len(calls) == 3
+    assert found == pytest.approx(guess + 0.075, abs=1e-9)
+
+
+# bisection with an expected threshold
+
+def bisect_both_ways(threshold, low, high, resolution, expect):
+    plain_calls, guided_calls = [], []
+
+    def plain(x):
+        plain_calls.append(x)
+        return x > threshold
+
+    def guided(x):
+        guided_calls.append(x)
+        return x > threshold
+
+    found = trim.find_threshold(plain, low, high, resolution)
+    expected = trim.find_threshold(guided, low, high, resolution, expect=expect)
+    return found, expected, len(plain_calls), len(guided_calls)
+
+
+@pytest.mark.parametrize("threshold, expect", [
+    (1.234, (1.23, 0.02)), (1.234, (1.3, 0.1)), (-0.7, (-0.68, 0.05)),
+    (0.01, (0.0, 0.3))])
+def test_a_right_expectation_takes_few_decisions(threshold, expect):
+    found, expected, plain, guided = bisect_both_ways(threshold, -6.4, 6.4, 0.05,
+                                                      expect)
+    print(f"flip at {threshold}, expected {expect}: {plain} decisions plain, "
+          f"{guided} expected, {expected:+.4f} mV")
+    assert expected == pytest.approx(found, abs=1e-9)
+    assert abs(expected - threshold) <= 0.025 + 1e-9
+    assert plain == 8
+    assert guided <= 4
+
+
+@pytest.mark.parametrize("threshold, expect", [
+    (5.9, (-5.0, 0.05)), (-6.31, (6.0, 0.1)), (2.0, (-2.0, 0.3)),
+    (-9.0, (-9.2, 0.1)), (9.0, (0.0, 0.1))])
+def test_a_wrong_expectation_finds_the_same_cell(threshold, expect):
+    found, expected, plain, guided = bisect_both_ways(threshold, -6.4, 6.4, 0.05,
+                                                      expect)
+    print(f"flip at {threshold}, expected {expect}: {plain} decisions plain, "
+          f"{guided} expected, {expected:+.4f} mV")
+    assert expected == pytest.approx(found, abs=1e-9)
+    assert abs(expected - threshold) <= 0.025 + 1e-9
+    assert guided <= plain + 6
+
+
+def test_expectations_never_change_the_cell():
+    generator = random.Random(5)
+    for _ in range(400):
+        resolution = generator.choice([0.0125, 0.05, 0.1, 0.2])
+        guess = generator.uniform(-5.0, 5.0)
+        bracket = generator.choice([0.2, 0.4, 0.8, 1.0, 2.0, 6.4])
+        threshold = guess + generator.gauss(0.0, bracket)
+        expect = (threshold + generator.gauss(0.0, 0.3),
+                  generator.choice([0.02, 0.1, 0.4]))
+        found, expected, plain, guided = bisect_both_ways(
+            threshold, guess - bracket, guess + bracket, resolution, expect)
+        assert expected == pytest.approx(found, abs=1e-9), (threshold, expect)
+
+
+def test_expectation_keeps_the_checks():
+    with pytest.raises(trim.TrimError):
+        trim.find_threshold(lambda x: x < 0.7, -1.0, 1.0, 0.05, expect=(0.7, 0.1))
+    with pytest.raises(trim.TrimError):
+        trim.find_threshold(lambda x: False, -1.0, 1.0, 0.05, expect=(0.0, 0.1))
+    for expect in ((0.0, 0.0), (math.inf, 0.1), (math.nan, 0.1)):
+        with pytest.raises(trim.TrimError):
+            trim.find_threshold(lambda x: x > 0.0, -1.0, 1.0, 0.05, expect=expect)
+
+
 # ngspice replies
 
 def read_case(name):
@@ -211,6 +297,141 @@ def test_outputs_between_rails_are_no_decision():
         comp_trim.decision(0.6, 0.6, 1.2)
     with pytest.raises(NgspiceError):
         comp_trim.decision(1.19, 1.19, 1.2)
+
+
+def comp_trim_module():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import comp_trim
+    return comp_trim
+
+
+def test_decision_stops_are_read_from_the_status():
+    comp_trim = comp_trim_module()
+    stops = comp_trim.stop_numbers(read_case("trim_stop_status.txt"))
+    assert stops == {"set": 10, "clear": 11}
+    with pytest.raises(NgspiceError, match="CLEAR"):
+        comp_trim.stop_numbers(read_case("trim_stop_status.txt").replace(
+            "v(xdut.clear)", "v(xdut.clk)"))
+    with pytest.raises(NgspiceError, match="two stops"):
+        comp_trim.stop_numbers(read_case("trim_stop_status.txt").replace(
+            "xdut.clear", "xdut.set"))
+
+
+def test_stop_reply_names_the_side():
+    comp_trim = comp_trim_module()
+    stops = {"set": 10, "clear": 11}
+    assert comp_trim.stopped_side(read_case("trim_stop_set.txt"), stops) == "set"
+    assert comp_trim.stopped_side(read_case("trim_stop_clear.txt"), stops) == "clear"
+    swapped = {"set": 11, "clear": 10}
+    assert comp_trim.stopped_side(read_case("trim_stop_set.txt"), swapped) == "clear"
+
+
+def test_stop_reply_without_a_decision_raises():
+    comp_trim = comp_trim_module()
+    stops = {"set": 10, "clear": 11}
+    with pytest.raises(NgspiceError, match="no decision within 250 ns"):
+        comp_trim.stopped_side(read_case("trim_stop_timeout.txt"), stops)
+    both = read_case("trim_stop_set.txt") + read_case("trim_stop_clear.txt")
+    with pytest.raises(NgspiceError, match="at once"):
+        comp_trim.stopped_side(both, stops)
+    with pytest.raises(NgspiceError, match="not a decision stop"):
+        comp_trim.stopped_side(read_case("trim_stop_set.txt"), {"set": 12, "clear": 13})
+
+
+class FakeSession:
+    """Replies as ngspice does for a comparator of known threshold.
+
+    high overrides the side that the outputs show at the stop, and values
+    any of the values read there.
+    """
+
+    def __init__(self, threshold_v, **override):
+        self.threshold_v = threshold_v
+        self.override = override
+        self.inputs = {}
+        self.transients = 0
+        self.high = None
+
+    def command(self, *lines):
+        reply = ""
+        for line in lines:
+            match = re.match(r"alter (vinp|vinn) dc = (\S+)$", line)
+            if match:
+                self.inputs[match.group(1)] = float(match.group(2))
+            if line == "status":
+                reply += read_case("trim_stop_status.txt")
+            if line.startswith("tran"):
+                self.transients += 1
+                self.high = self.inputs["vinp"] - self.inputs["vinn"] > self.threshold_v
+                reply += read_case("trim_stop_set.txt" if self.high
+                                   else "trim_stop_clear.txt")
+        return reply
+
+    def scalars(self, *names):
+        high = self.override.get("high", self.high)
+        values = {"out_p": 1.09 if high else 0.001, "out_n": 0.011 if high else 1.2,
+                  "set_v": 1.19 if high else 0.003, "clear_v": 0.003 if high else 1.19,
+                  "end_ns": 86.4, "thermometer_a": 2e-6}
+        values.update(self.override.get("values", {}))
+        return {name: values[name] for name in names}
+
+    def close(self):
+        return 0
+
+
+def fake_bench(monkeypatch, threshold_mv, **override):
+    comp_trim = comp_trim_module()
+    session = FakeSession(threshold_mv * 1e-3, **override)
+    monkeypatch.setattr(comp_trim, "Session", lambda *args: session)
+    bench = comp_trim.ComparatorBench("unused")
+    bench.configure(temp=27.0, vdd=1.2, word=-3)
+    return bench, session
+
+
+def test_bench_reads_decisions_at_the_stops(monkeypatch):
+    bench, session = fake_bench(monkeypatch, 0.3)
+    assert bench.decide(0.5, 0.4e-3) is True
+    assert bench.decide(0.5, 0.2e-3) is False
+    assert session.transients == 2
+    print(bench.summary())
+
+
+def test_bench_answers_from_earlier_decisions(monkeypatch):
+    bench, session = fake_bench(monkeypatch, 0.31)
+    bench.decide(0.5, 0.4e-3)
+    bench.decide(0.5, 0.2e-3)
+
+    # Beyond a decision on its own side, no transient is run
+    assert bench.decide(0.5, 0.5e-3) is True
+    assert bench.decide(0.5, 0.4e-3) is True
+    assert bench.decide(0.5, -1e-3) is False
+    assert session.transients == 2
+
+    # Between the two, or at another common mode or word, one is
+    assert bench.decide(0.5, 0.35e-3) is True
+    assert bench.decide(0.25, 0.5e-3) is True
+    bench.configure(word=-2)
+    assert bench.decide(0.5, 0.5e-3) is True
+    assert session.transients == 5
+    assert (bench.decisions, bench.recalled) == (5, 3)
+
+    # A whole bisection
+    bench.configure(word=-3)
+    comp_trim = comp_trim_module()
+    found = comp_trim.measure_offset(bench, 0.5, 0.0, 6.4, expect=(0.2, 0.2))
+    assert found == pytest.approx(0.325, abs=1e-9)
+
+
+@pytest.mark.parametrize("override, message", [
+    ({"high": False}, "stopped on SET"),
+    ({"values": {"clear_v": 0.7}}, "both high"),
+    ({"values": {"out_n": 0.6}}, "no clean decision"),
+    ({"values": {"end_ns": 250.0}}, "stopped at 250"),
+])
+def test_bench_rejects_a_doubtful_stop(monkeypatch, override, message):
+    bench, session = fake_bench(monkeypatch, 0.3, **override)
+    with pytest.raises(NgspiceError, match=message):
+        bench.decide(0.5, 0.4e-3)
 
 
 def test_session_reads_values_and_raises_on_errors(tmp_path):

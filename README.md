@@ -61,9 +61,11 @@ Each drawn block has its own configuration of kind analog, which runs DRC, LVS, 
 
 | Configuration | Cell size | Rows of the project's own | Layout fault |
 |---|---|---|---|
-| `signoff/lulsar_comparator.toml` | 41.1 x 37.6 um | comp_resolve, prelatch_release_margin, latchup_tie_distance, wide_line_space_margin | one via left out at the XN drain crossing, fails lvs |
+| `signoff/lulsar_comparator.toml` | 41.1 x 37.6 um | comp_resolve, prelatch_release_margin | one via left out at the XN drain crossing, fails lvs |
 | `signoff/lulsar_cdac.toml` | 88.9 x 158.1 um | cdac_weight_error (±0.1 LSB), cdac_top_parasitic (3%), cdac_top_parasitic_bcs (4% at ff_1p32_70) | one bit 7 unit joined to the bit 8 line, fails lvs |
-| `signoff/lulsar_dac_driver.toml` | 113.5 x 10.9 um | driver_settle (100 ns), latchup_tie_distance, wide_line_space_margin | the dummy tie's gate drawn onto VREF, fails lvs |
+| `signoff/lulsar_dac_driver.toml` | 113.5 x 10.9 um | driver_settle (100 ns) | the dummy tie's gate drawn onto VREF, fails lvs |
+
+The kit's DRC deck that `signoff` runs on each drawn block checks, among its rules, the latch-up tie distance (LU.b) and the spaces beside wide lines (M1.e, M1.f, M2.e to M5.f and TM2.bR). Its log on the drivers executes each of them, so the project keeps no script of its own for these rules.
 
 The array's bench (`cdac_weights`, an `.ac` run on the extracted cell alone) finds every bit's weight within 0.041 LSB of its binary ideal, against exactly zero on the schematic. Bit 3 is the worst, +0.037 LSB at tt_1p20_27, +0.034 at ss_1p08_m10 and +0.041 at ff_1p32_70, and bits 8 and 7 read +0.008 and -0.020 LSB at typical. The extracted top plate carries 91.4 fF of wiring a side at every corner (1.24%, 1.13% and 1.37% of the array), of which 76.0 fF goes to BD through the dummy ring and the shield grid and 15.4 fF to the substrate. The schematic carries none, where it once carried a 30 fF estimate, and the comparator benches now load each input with the measured 91.4 fF. The extracted unit is 14.40 fF at typical against 13.98 fF in the schematic, the share of its own strap. With the switch and comparator, the model's block runs find 0.48% of further parasitic at typical (0.44% at ss, 0.53% at ff) beside the dummy unit and its wiring to BD (90.4 fF). The fit of `adc_dc` gives a full scale of ±0.985 V at typical (±0.986 V at ss, ±0.983 V at ff) and a gain error of 1.56% (1.43%, 1.73%), against ±0.993 V and 0.74% when the arrays were schematics with a 30 fF top-plate estimate. The analog power at typical rose from 1.31 to 2.13 uW with the bottom-plate lines' extracted wiring (B8 about 1.6 pF, mostly coupling to its neighbours) and the longer pre-latch hold.
 
@@ -130,7 +132,7 @@ Run the tests, which is what CI runs:
 
     make test
 
-`make test` builds the Verilator library of the logic and the model's testbench, checks the generated array netlist against its generator, draws the three cells, runs the pytest suite, runs `signoff run` whole on `signoff/lulsar.toml` on eight cores and, beside it on one more, on the drawn blocks' own configurations (`signoff/lulsar_comparator.toml`, `signoff/lulsar_cdac.toml` and `signoff/lulsar_dac_driver.toml`) one after another, and prints `signoff/pending`, the list of figures and parts that are not met or not built yet. To run one bench at one corner while you work, use `signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27`.
+`make test` builds the Verilator library of the logic and the model's testbench, checks the generated array netlist against its generator, draws the three cells, runs the pytest suite, runs `signoff run` whole on `signoff/lulsar.toml` with a worker for every core (`nproc`) and, beside it on one more worker, on the drawn blocks' own configurations (`signoff/lulsar_comparator.toml`, `signoff/lulsar_cdac.toml` and `signoff/lulsar_dac_driver.toml`) one after another, and prints `signoff/pending`, the list of figures and parts that are not met or not built yet. To run one bench at one corner while you work, use `signoff sim signoff/lulsar.toml adc_dc --corner tt_1p20_27`.
 
 After a whole run, `make datasheet` plots the datasheet's curves from it, and `make model-records` writes the long model records.
 
@@ -151,7 +153,6 @@ Every bench feeds its signals through a real source impedance with real edges (5
 | `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr, switch_device_voltage (own) | 69 s at tt_1p20_27 |
 | `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 24 to 25 min a run in CI, wall time (14.6 min at ff_1p32_70 outside CI) |
 | `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 357 and 360 s in CI |
-| `layout_rules` | command, `benches/layout_rules.py`, no corners | on the drawn comparator and drivers, the farthest N+ point outside a well from a substrate tie (LU.b) and the space beside wide lines on each metal, against the kit's values | latchup_tie_distance, wide_line_space_margin (own, comparator and driver configurations) | seconds |
 | `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 25 s at tt, 29 s at ss and 27 s at ff on average over the 90 runs of CI, 23 to 34 s |
 | `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted cells) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlists, at word 0, without mismatch | model_agreement | 973 s in CI |
 | `logic` | command, `benches/logic.py`, no corners | `rtl/lulsar_sar.sv` around the model in Icarus: 1050 conversions with every code, over-range inputs, phase and DRDY checks, resets in five phases and from power-up; unknown outputs after reset | logic_bench, logic_reset | 1 s |
@@ -164,7 +165,7 @@ Every bench feeds its signals through a real source impedance with real edges (5
 
 `.ci/run` on a clean clone of commit 58a3e63 took 48.4 minutes on 8 cores, with an empty HOME, against the 40 minutes aimed at, so that target is not shown. Two to three single-core runs of `make sine-record` shared the machine for the whole run, so every figure of time here is high by an unknown share, and CI's wall time on a quiet machine is still to be measured (`signoff/pending`). Counted as the phases that `signoff` runs one after another, the build and pytest took about one minute, the converter's spec runs 41.5 minutes and its fault phase 6.1 minutes. The rows now start with `adc_dc` and `model_agreement`, the longest runs, so the many short runs fill the other cores behind them. Beside the converter on one more core, the drawn blocks' configurations took about 5.5 minutes (comparator), 1 minute (array) and 4.5 minutes (drivers) one after another, counted from the times that each check printed. Extraction took 20 s for the comparator, 7 s for the array and 19 s for the drivers in their own configurations (the drivers with wire resistance), and 1 to 2 s a cell in the converter's configuration, whose extraction is capacitance only: the 612 MIM units of each array are one cell, extracted once for both sides.
 
-The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/layout_rules.py`, `lulsar/model.py`, `lulsar/blocks.py`, `lulsar/comparator_deck.py`, `lulsar/prelatch.py`, `lulsar/cdac_weights.py`, `lulsar/driver_step.py`, `lulsar/sine_record.py`, `lulsar/flow_reports.py`, `benches/logic.py`, the carry steps of `benches/comp_trim.py` and the datasheet scripts) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
+The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/model.py`, `lulsar/blocks.py`, `lulsar/comparator_deck.py`, `lulsar/prelatch.py`, `lulsar/cdac_weights.py`, `lulsar/driver_step.py`, `lulsar/sine_record.py`, `lulsar/flow_reports.py`, `benches/logic.py`, the carry steps of `benches/comp_trim.py` and the datasheet scripts) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
 
 ## Documents
 

@@ -39,9 +39,9 @@ The extracted wiring adds about 20 fF to XP and XN each and about 8 fF to LP and
 
 ## Testbenches
 
-`benches/comp_speed.sp` loads each input with eight 24 x 24 um cap_cmim units, the same MIM area as one `lulsar_cdac`, and the 91.4 fF of top-plate parasitic that `cdac_weights` extracts from the drawn array. At each common mode from 0.5 V to 0 V it first finds the threshold at reltol 2e-5, then times a decision 0.6 mV either side of it, and `lulsar/prelatch.py` reads the pre-latch's decision, regeneration time constant and release from the saved XP, XN and PRE_ENABLE. It runs in the converter's configuration and in the comparator's own, `signoff/lulsar_comparator.toml`, which also runs DRC, LVS and extraction, and measures two of the kit's layout rules with `benches/layout_rules.py`.
+`benches/comp_speed.sp` loads each input with eight 24 x 24 um cap_cmim units, the same MIM area as one `lulsar_cdac`, and the 91.4 fF of top-plate parasitic that `cdac_weights` extracts from the drawn array. At each common mode from 0.5 V to 0 V it first finds the threshold at reltol 2e-5, starting from the last common mode's threshold and ending each search decision once SET or CLEAR has risen, then times a whole clock cycle 0.6 mV either side of it, and `lulsar/prelatch.py` reads the pre-latch's decision, regeneration time constant and release from the saved XP, XN and PRE_ENABLE. It runs in the converter's configuration and in the comparator's own, `signoff/lulsar_comparator.toml`, which also runs DRC, LVS and extraction. The kit's DRC deck that `signoff` runs checks the latch-up tie distance (LU.b) and the spaces beside wide lines (M1.e, M1.f, M2.e to M5.f, TM2.bR) with the other rules.
 
-`benches/comp_trim.py` fills the plain deck `benches/comp_decision.sp` with its parameters (`lulsar/comparator_deck.py`), runs it in one ngspice session in pipe mode and makes each decision as a 250 ns transient from the reset operating point, with the clock falling at 5 ns and the outputs read at the end. The offset is bisected to 0.05 mV at reltol 2e-5, because the project's 1e-4 leaves up to 0.6 mV of numerical error at 0 V common mode. Each input is loaded as in `comp_speed`. The bench finds the word at 27 C and 1.2 V, holds it at 1.08, 1.2 and 1.32 V and -10, 27 and 70 C, then measures the trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature (`offset_cm_shift_mv` is their largest minus their smallest), and the trim step between words -32 and +31 at 0.5 V and at 0 V. With `--carries` (bench `trim_carries`) it measures instead the offset step across each major carry of the word, -17 to -16, -16 to -15, -9 to -8, -8 to -7, -1 to 0, 7 to 8 and 15 to 16, at the corner's own supply and temperature, because the binary search assumes that every step raises the offset. The model's block runs fill the same deck for the integration time, and `signoff sim signoff/lulsar_comparator.toml comp_decision` runs it by itself for one decision.
+`benches/comp_trim.py` fills the plain deck `benches/comp_decision.sp` with its parameters (`lulsar/comparator_deck.py`), runs it in one ngspice session in pipe mode and makes each decision as a transient from the reset operating point, with the clock falling at 5 ns. The transient stops once SET or CLEAR has passed VDD/2 and the outputs have reached the rails, and a decision not made within 250 ns fails the run. The offset is bisected to 0.05 mV at reltol 2e-5, because the project's 1e-4 leaves up to 0.6 mV of numerical error at 0 V common mode. Each bisection probes first where the bench expects the threshold (from the found word, the measured step and the neighbouring points), so most offsets take two or three decisions, and the result is the same cell of the same bracket that a plain bisection finds. Each input is loaded as in `comp_speed`. The bench finds the word at 27 C and 1.2 V, holds it at 1.08, 1.2 and 1.32 V and -10, 27 and 70 C, then measures the trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature (`offset_cm_shift_mv` is their largest minus their smallest), and the trim step between words -32 and +31 at 0.5 V and at 0 V. With `--carries` (bench `trim_carries`) it measures instead the offset step across each major carry of the word, -17 to -16, -16 to -15, -9 to -8, -8 to -7, -1 to 0, 7 to 8 and 15 to 16, at the corner's own supply and temperature, because the binary search assumes that every step raises the offset. The model's block runs fill the same deck for the integration time, and `signoff sim signoff/lulsar_comparator.toml comp_decision` runs it by itself for one decision.
 
 `tests/test_trim.py` checks the search, the bisection and the session against synthetic comparators and recorded replies, and runs the bench's untrimmed-offset measurement twice at one seed.
 

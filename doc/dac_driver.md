@@ -73,4 +73,4 @@ The budget is 100 ns at every corner. The falling step is the slower one, becaus
 
 ## Sign-off
 
-`signoff/lulsar_dac_driver.toml` runs DRC, LVS and extraction on the cell, the step bench at the three corners, and the latch-up tie distance and wide-line spaces with `benches/layout_rules.py`. It also plants one layout fault (`tests/faults/driver_dummy_gate_on_vref.patch`), which LVS must catch. A whole run takes about 72 s on two cores (105 s on one), of which DRC takes 9 s, LVS 1 s, extraction 5 s, the benches 69 s and the fault 2 s, partly side by side.
+`signoff/lulsar_dac_driver.toml` runs DRC, LVS and extraction on the cell, and the step bench at the three corners. The kit's DRC deck that `signoff` runs checks the latch-up tie distance (LU.b) and the spaces beside wide lines with the other rules. It also plants one layout fault (`tests/faults/driver_dummy_gate_on_vref.patch`), which LVS must catch. A whole run takes about 72 s on two cores (105 s on one), of which DRC takes 9 s, LVS 1 s, extraction 5 s, the benches 69 s and the fault 2 s, partly side by side.

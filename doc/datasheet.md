@@ -143,4 +143,4 @@ The macro's estimate stays within the plan's 0.05 mm2 with a 5 um ring round it 
 - VREF supplies the arrays' bottom plates. Its current is drawn in steps during each conversion and must settle within 100 ns through your reference's source impedance (100 ohm was simulated).
 - TRIM must be static during conversions. Each TRIM pin drives one minimum inverter inside the comparator.
 - The full scale is ±VREF/(1+p), where p is the capacitance on each top plate that never switches, as a share of the switched array: the dummy unit with its 76 fF of wiring to BD, the 15 fF of wiring to the substrate, and the switch and comparator, about 1.7% in all. This is the gain error in the results table.
-- If you simulate the transistor netlists in ngspice, limit the transient step to 2 ns and set `option abstol=1e-11` (10 pA), and for a deck with XSPICE devices `set xtrtol=2`, as every converter deck of the project does. The kit's PSP model has no voltage limiting, and a step that spans a latch's whole regeneration can send Newton to voltages where it returns NaN, after which ngspice stops with "timestep too small". These settings held in every DC run of the project, but they move that stop rather than remove it, and a 66-conversion sine at tt_1p20_27 still stopped with them after 21 conversions. For a moving input, limit the step to 0.5 ns, at about twice the CPU time, which keeps every step short against a regeneration and held over 16 conversions of the sine at ss_1p08_m10 (`doc/failures/moving-input-timestep.md`).
+- If you simulate the transistor netlists in ngspice, keep the transient step at 2 ns or less from the comparator clock's fall until about 150 ns after it, set `option abstol=1e-11` (10 pA), and for a deck with XSPICE devices `set xtrtol=2`. The kit's PSP model has no voltage limiting, and a step that spans a latch's whole regeneration can send Newton to voltages where it returns NaN, after which ngspice stops with "timestep too small". Elsewhere in the cycle the project's DC decks allow 10 ns, and they hold the 2 ns in the decisions with the step pacer of `benches/step_pacer.sp`, which you can copy into your own deck beside the macro. These settings held in every DC run of the project. For a moving input, limit the step to 0.5 ns over the whole run. With 2 ns a 66-conversion sine at tt_1p20_27 stopped after 21 conversions, and with 0.5 ns SINE_TT_DATASHEET (`doc/failures/moving-input-timestep.md`, `doc/sine_record.md`).

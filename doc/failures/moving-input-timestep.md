@@ -29,9 +29,11 @@ The input, the step limit and the tolerance only decide which step lands on a la
 
 ## Fix
 
-The cause lies in the simulator: a compiled model with no voltage limiting and a retry that restarts from the failed iterate. Every converter deck (`adc_dc`, `adc_sine`, `trim_pins`, `model_agreement`) therefore carries settings that held in every DC run made with them: a 2 ns step limit, `xtrtol` 2 and an absolute current tolerance of 10 pA (`option abstol=1e-11`, against the default 1 pA). The tolerance changes which step lands on a latch turn-on, as the other settings do, so it moves the stop rather than removes its cause. A 0.5 ns step keeps every step short against the turn-on and also held (16 of 16 conversions of the record's sine at ss_1p08_m10), but it costs about twice the CPU (9.5 s a simulated microsecond at ss_1p08_m10 against 4.7 s), and `adc_dc` and `model_agreement` would no longer fit CI. The datasheet's integration notes give these settings to integrators, and advise the 0.5 ns step for a moving input.
+The cause lies in the simulator: a compiled model with no voltage limiting and a retry that restarts from the failed iterate. No deck setting removes it. A 1 Tohm shunt on every node (`option rshunt=1e12` or `1e13`) let a 10 ns step pass the stop at 37.13 us below, but `adc_dc` at ss_1p08_m10 with the same shunt and step stopped at 15.49 us, 67 ns after a clock fall, and the shunt pulls the comparator's floating tail node in reset from 0.49 V to 0.25 V at ss_1p08_m10. An iteration limit of 4 or 30 (`itl4`) and a third integration order stopped at the same instant as the deck without them. Every setting so far only decides which step lands on a latch turn-on.
 
-With the drawn arrays and drivers and the redrawn comparator, `adc_dc` at ff_1p32_70 with the 2 ns step and `xtrtol` 2 stopped at 72.94 us in CI (conversion 7, the decision after the MSB). With the 10 pA tolerance it converted all 16 inputs with the same codes as a run without `xtrtol` (error -0.77 to +0.21 LSB, 14.6 against 16.7 minutes), and the deck that had stopped at 42.12 us at ss_1p08_m10 completed its 5 conversions. `make sine-record` runs the 66-conversion record at the three corners with these settings and writes `doc/sine_record.md`. Its first run, on the drawn arrays, drivers and comparator, completed all 66 conversions at ss_1p08_m10 and ff_1p32_70 but stopped at tt_1p20_27 at 224.61 us after 21 conversions with the same NaN stop, so the 10 pA tolerance does not hold over a long moving input, and the record at the three corners with settings that hold is still open (`signoff/pending`). It must be run again with the 0.5 ns step (`tmax = 0.5e-9` in the record's corner parameters), about 1.8 CPU-hours a corner.
+What holds is a short step wherever a latch can turn on. Every stop seen fell within 70 ns of a comparator clock fall, and the main latch follows the pre-latch's release 85 to 115 ns after the fall. The DC decks (`adc_dc`, `trim_pins`, `model_agreement`) therefore hold the step at 2 ns or less from 2 to 152 ns after each clock fall and allow 10 ns elsewhere, with `xtrtol` 2 and an absolute current tolerance of 10 pA. ngspice cannot change a transient's step limit as it runs, and a PWL source with corners every nanosecond restarts the step at a tenth of the gap after each corner, so the decks place `benches/step_pacer.sp` beside the converter: two sources in quadrature on two of the kit's wire loads, enabled by a pulse in that window, whose truncation error keeps the step under 2 ns there. Nothing connects the pacer to the converter. The 2 ns step held in every DC run made with it, and the pacer costs about a quarter less CPU than a 2 ns limit over the whole run (`adc_dc` in 761 to 774 CPU-s a corner against about 1000 s), with every code within one of the 2 ns runs.
+
+A moving input needs a shorter step in the decisions. The 66-conversion record of `make sine-record` completed all 66 conversions at ss_1p08_m10 and ff_1p32_70 with the 2 ns limit over the whole run, but stopped at tt_1p20_27 at 224.61 us after 21 conversions, and a 0.5 ns step (`tmax = 0.5e-9` in the record's corner parameters) SINE_TT_RESULT. The datasheet's integration notes give both settings.
 
 ## Runs
 
@@ -43,3 +45,10 @@ At ss_1p08_m10 on the extracted comparator with the 6 um release stage, unless s
 - One `sg13_lv_nmos` at ss, -10 C, with its gate or drain forced to 1 kV, 10 kV and 1e10 V in an operating point.
 - `signoff sim signoff/lulsar.toml adc_dc --corner ff_1p32_70` on the drawn arrays, drivers and comparator, on a copy of the project: with `option abstol=1e-11` added, 16 of 16 conversions in 14.6 minutes; with `xtrtol` left at 1 and no tolerance change, 16 of 16 conversions in 16.7 minutes, the same codes.
 - The 42.12 us deck above with `option abstol=1e-11` from the start, run directly with ngspice: 5 of 5 conversions.
+
+At tt_1p20_27 on the drawn arrays, drivers and comparator with the 10 pA tolerance and `xtrtol` 2:
+
+- The record's sine for 3 conversions, run directly with ngspice, with a 10 ns step: stopped at 37.13 us, 42 ns after a comparator clock fall. With `option itl4=4`, `itl4=30` or `maxord=3` added: the same stop. With `option rshunt=1e12` or `1e13`: 8 of 8 conversions. At ss_1p08_m10 and ff_1p32_70 with the 10 ns step and no shunt: 8 of 8 conversions.
+- `adc_dc` with a 10 ns step and `option rshunt=1e12`: stopped at 15.49 us at ss_1p08_m10; 16 of 16 conversions at tt_1p20_27 and ff_1p32_70.
+- `adc_dc` with the pacer and a 10 ns step elsewhere: 16 of 16 conversions at all three corners.
+- One conversion of the record's sine with the pacer tuned to 0.5 ns in the window: 18% more CPU than the 2 ns limit over the whole run, so the record keeps a plain step limit.
