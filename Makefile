@@ -113,7 +113,8 @@ crossings: cosim
 
 # Convert 66 samples of a coherent 1.9 Vpp sine on the transistor converter
 # at each corner, one core a corner, and write doc/sine_record.md, outside CI
-# A run takes about 65 CPU-minutes. A corner that stops still gets its row.
+# A run takes about 65 CPU-minutes, and about two CPU-hours at tt_1p20_27 with
+# its 0.5 ns step. A corner that stops still gets its row.
 SINE_CORNERS := tt_1p20_27 ss_1p08_m10 ff_1p32_70
 
 .PHONY: sine-record

@@ -63,11 +63,13 @@ XL0 dout0 0 cparasitic c=2f
 XLR drdy 0 cparasitic c=2f
 
 * solver settings
-* The step limit, trtol and current tolerance of adc_dc. With the default
-* 1 pA of absolute current tolerance the run stopped with "timestep too
-* small" during a regeneration at ss_1p08_m10 (doc/failures/
-* moving-input-timestep.md). xtrtol, where above 0, replaces the trtol of 1
-* that ngspice forces on a deck with XSPICE devices.
+* A plain step limit over the whole run, 2 ns unless the corner sets tmax, with
+* the trtol and current tolerance of adc_dc. A moving input needs a shorter
+* step in the decisions than the DC decks' 2 ns, and the record at
+* tt_1p20_27 sets 0.5 ns (doc/failures/moving-input-timestep.md). With the
+* default 1 pA of absolute current tolerance the run stopped with "timestep
+* too small" during a regeneration at ss_1p08_m10. xtrtol, where above 0,
+* replaces the trtol of 1 that ngspice forces on a deck with XSPICE devices.
 .param tmax=2n xtrtol=2
 .csparam xtrtol_value={xtrtol}
 

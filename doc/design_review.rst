@@ -313,17 +313,17 @@ plan.
      - The cause lies in the simulator: the kit's PSP model has no voltage
        limiting and returns NaN where Newton diverges on a step that spans a
        latch's regeneration, and ngspice retries from that NaN
-       (``doc/failures/moving-input-timestep.md``). Every converter deck
-       carries the settings that held in every run made with them, a 2 ns
-       step, ``xtrtol`` 2 and a 10 pA absolute current tolerance, and the
-       datasheet's integration notes state them. They move the stop rather
-       than remove it: the 66-conversion record at tt_1p20_27 still stopped
-       after 21 conversions. A 0.5 ns step held over 16 conversions at ss,
-       at twice the CPU time, and the record with it is still open.
-     - ``make sine-record``: 66 coherent conversions at each of the three
-       corners, SNDR and SFDR from the codes, recorded with its failures in
-       ``doc/sine_record.md``; the record with settings that hold at every
-       corner is pending.
+       (``doc/failures/moving-input-timestep.md``). No tolerance or shunt
+       removes it, so every converter deck keeps the step short wherever a
+       latch can turn on: the DC decks at 2 ns or less from 2 to 152 ns
+       after each clock fall (``benches/step_pacer.sp``) and 10 ns
+       elsewhere, with ``xtrtol`` 2 and a 10 pA absolute current tolerance,
+       and the sine record at 0.5 ns at tt_1p20_27, where 2 ns stopped
+       after 21 conversions. The datasheet's integration notes state both.
+     - ``make sine-record``: 66 coherent conversions completed at each of
+       the three corners, SNDR and SFDR from the codes, recorded in
+       ``doc/sine_record.md`` with the settings of each run; every DC run of
+       ``adc_dc``, ``model_agreement`` and ``trim_pins`` in CI.
    * - R14
      - The pre-latch is released by a fixed delay, not by its decision.
        Where the release comes before the pre-latch has regenerated, the
@@ -483,5 +483,13 @@ whole CI's CPU time. R17 to R21 are its findings.
        about 135 minutes of wall time against CI's limit of 120, and the
        macro's configuration would add more.
      - serious
-     - CI_COST_FIX
-     - CI_COST_COVER
+     - Each comparator decision stops once SET or CLEAR has risen, each
+       bisection probes first where the threshold is expected and keeps its
+       brackets and resolution, ``comp_speed`` starts each search from the
+       last common mode's threshold, and the converter decks hold the 2 ns
+       step only from 2 to 152 ns after each clock fall, with 10 ns elsewhere
+       (``benches/step_pacer.sp``). No row, limit, corner, sample count or
+       fault changed. ``.ci/run`` prints its CPU and wall time, and
+       ``make test`` takes its job count from ``nproc``.
+     - The CPU and wall time that ``.ci/run`` prints, recorded in the README
+       with each changed bench's figures and CPU time before and after.

@@ -79,7 +79,7 @@ The drivers' bench (`driver_step`) settles the bit 8 step to 0.1 LSB in 16.2 ns 
 
 The extracted wiring adds 20.0 fF to XP, 19.7 fF to XN, 8.3 fF to LP and 8.2 fF to LN, against 1.5 fF a node in the schematic's old estimates. The trim step on the extracted cell is 0.40 mV at typical (0.395 mV at ss and 0.40 mV at ff, 27 C and 1.2 V, means of 30 seeds), and it changes by 2.0 to 3.5% between 0.5 V and 0 V common mode. Every step across the word's major carries lies between 0.31 and 0.48 mV. Every device of the switches stays within 1.38 V. The switch misses its hold-leakage budget (`doc/failures/bootstrap-hold-leakage.md`), which shows in switch_sfdr at ff_1p32_70, still 7.9 dB above the limit.
 
-The model's comparator input noise is 0.13 to 0.22 mV rms (estimate from `.noise`, the larger of 0.5 V and 0 V common mode, integrated over the time from the clock edge to the pre-latch's onset), below the 0.35 mV budget. The model's SNDR lies within 0.8 dB of the 61.5 dB that an ideal 10-bit converter gives at this amplitude, and the model agrees with the transistors on every input within one code. The long sine record of the transistor converter (`make sine-record`, `doc/sine_record.md`, 64 coherent codes of a 1.9 Vpp sine at 45.3125 kHz) gives 61.68 dB SNDR and 69.65 dB SFDR at ss_1p08_m10 and 61.14 dB and 69.78 dB at ff_1p32_70, beside the model's 60.74 to 61.33 dB, while the run at tt_1p20_27 stopped with "timestep too small" after 21 of 66 conversions.
+The model's comparator input noise is 0.13 to 0.22 mV rms (estimate from `.noise`, the larger of 0.5 V and 0 V common mode, integrated over the time from the clock edge to the pre-latch's onset), below the 0.35 mV budget. The model's SNDR lies within 0.8 dB of the 61.5 dB that an ideal 10-bit converter gives at this amplitude, and the model agrees with the transistors on every input within one code. The long sine record of the transistor converter (`make sine-record`, `doc/sine_record.md`, 64 coherent codes of a 1.9 Vpp sine at 45.3125 kHz) gives 61.42 dB SNDR and 68.68 dB SFDR at tt_1p20_27, 61.68 dB and 69.65 dB at ss_1p08_m10 and 61.14 dB and 69.78 dB at ff_1p32_70, beside the model's 60.74 to 61.33 dB. All 66 conversions completed at every corner, at tt_1p20_27 with a 0.5 ns step, since the 2 ns step that held at the other two corners stopped there after 21 conversions.
 
 Four budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner (52 to 130 ns), because the comparator's pre-latch is held until 85 to 100 ns after the clock falls. The comparator takes 1.0 pJ a decision at typical and 3.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. The logic takes 3.75 uW against 3.0 uW (`doc/failures/logic-power-budget.md`). `adc_dc` costs more than its 6 CPU-minutes a run. A model run now takes 25 to 29 CPU-seconds on average at the three corners in CI, within its 30.
 
@@ -136,7 +136,7 @@ Run the tests, which is what CI runs:
 
 After a whole run, `make datasheet` plots the datasheet's curves from it, and `make model-records` writes the long model records.
 
-`make sine-record` converts 66 samples of a coherent 1.9 Vpp sine on the transistor converter at each corner, one core and about an hour a corner, and writes SNDR and SFDR from the codes to `doc/sine_record.md`, outside CI.
+`make sine-record` converts 66 samples of a coherent 1.9 Vpp sine on the transistor converter at each corner, one core a corner and about an hour at ss_1p08_m10 and ff_1p32_70 and two at tt_1p20_27, and writes SNDR and SFDR from the codes to `doc/sine_record.md`, outside CI.
 
 `make crossings` runs the shortest bench of each block once at the crossings of the supply and temperature ranges, and at skewed and passive corners, outside CI (`doc/crossings.md`).
 
@@ -146,12 +146,12 @@ Every bench feeds its signals through a real source impedance with real edges (5
 
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
-| `comp_speed` | deck and `lulsar/prelatch.py` | at common modes 0.5 to 0 V the threshold at reltol 2e-5, then the decision time for ±0.6 mV about it, inputs on cap_cmim units of one array's area and the drawn array's 91.4 fF of top-plate parasitic; the pre-latch's release after its decision in regeneration time constants; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations), prelatch_release_margin (own, comparator configuration) | about 140 s wall a corner in the comparator's configuration on one core in CI |
+| `comp_speed` | deck and `lulsar/prelatch.py` | at common modes 0.5 to 0 V the threshold at reltol 2e-5, searched from the last common mode's threshold with each search decision ended 5 ns after SET or CLEAR rises, then the decision time for ±0.6 mV about it over a whole clock cycle, inputs on cap_cmim units of one array's area and the drawn array's 91.4 fF of top-plate parasitic; the pre-latch's release after its decision in regeneration time constants; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations), prelatch_release_margin (own, comparator configuration) | about 140 s wall a corner in the comparator's configuration on one core in CI |
 | `comp_decision` | deck, filled by `comp_trim` and the model's block runs | one decision of the comparator on the DAC load; the plain deck that the command benches fill with their parameters | none | seconds |
-| `comp_trim` | command, `benches/comp_trim.py` on `benches/comp_decision.sp` | untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 65 to 67 s on average at the three corners over the 90 runs of CI, 54 to 87 s |
+| `comp_trim` | command, `benches/comp_trim.py` on `benches/comp_decision.sp` | each decision a transient that stops once SET or CLEAR has passed VDD/2 and the outputs have reached the rails, each bisection probing first where the threshold is expected; untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 65 to 67 s on average at the three corners over the 90 runs of CI, 54 to 87 s |
 | `trim_carries` | command, `benches/comp_trim.py --carries` | the offset at words -17 to 16 about the word's major carries, at 0.5 V common mode and the corner's own supply and temperature, bisected to 0.02 mV, and the step across each carry | trim_carry_steps (own) | 59 to 72 s in CI (108 decisions) |
 | `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr, switch_device_voltage (own) | 69 s at tt_1p20_27 |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 24 to 25 min a run in CI, wall time (14.6 min at ff_1p32_70 outside CI) |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, the step at most 2 ns from 2 to 152 ns after each clock fall (`benches/step_pacer.sp`) and 10 ns elsewhere, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 24 to 25 min a run in CI, wall time (14.6 min at ff_1p32_70 outside CI) |
 | `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 357 and 360 s in CI |
 | `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 25 s at tt, 29 s at ss and 27 s at ff on average over the 90 runs of CI, 23 to 34 s |
 | `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted cells) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlists, at word 0, without mismatch | model_agreement | 973 s in CI |
@@ -161,7 +161,7 @@ Every bench feeds its signals through a real source impedance with real edges (5
 | `cdac_weights` | deck and `lulsar/cdac_weights.py`, array configuration | `.ac` on the extracted array alone: each bit's capacitance to the top plate, its weight error against its binary ideal, the top-plate parasitic | cdac_weight_error, cdac_top_parasitic, cdac_top_parasitic_bcs (own) | seconds |
 | `driver_step` | deck and `lulsar/driver_step.py`, driver configuration | the extracted drivers with wire resistance on 2^k cap_cmim units a bit, VREF through 100 ohm: time from each C8 edge until the top plate stays within 0.1 VREF/1024 of its final value | driver_settle (own) | about 20 s |
 
-`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and its step is limited to 2 ns and its absolute current tolerance set to 10 pA so that the kit's models converge through every decision (`doc/failures/moving-input-timestep.md`). Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the deck sets it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. The extracted arrays and drivers added little: 16.8 minutes at typical outside CI, against 17 minutes before. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`). Times marked "in CI" come from the run named below, where every core was busy, so they run 10 to 60% above those of a quiet machine. Those of the command benches are the CPU time that each bench prints for its children, and those of the decks are the wall time of each run. The time of `switch_sfdr` was measured with `/usr/bin/time` on a quiet machine.
+`adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and a step of at most 2 ns wherever a latch can regenerate, with an absolute current tolerance of 10 pA, so that the kit's models converge through every decision (`doc/failures/moving-input-timestep.md`). ngspice cannot change a transient's step limit as it runs, so the converter decks (`adc_dc`, `model_agreement`, `trim_pins`) place the step pacer of `benches/step_pacer.sp` beside the converter: two sources in quadrature on two wire loads, switched on from 2 to 152 ns after each clock fall, whose truncation error holds the step under 2 ns there while the rest of each cycle runs at 10 ns. Nothing connects it to the converter. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the decks set it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`).
 
 `.ci/run` on a clean clone of commit 58a3e63 took 48.4 minutes on 8 cores, with an empty HOME, against the 40 minutes aimed at, so that target is not shown. Two to three single-core runs of `make sine-record` shared the machine for the whole run, so every figure of time here is high by an unknown share, and CI's wall time on a quiet machine is still to be measured (`signoff/pending`). Counted as the phases that `signoff` runs one after another, the build and pytest took about one minute, the converter's spec runs 41.5 minutes and its fault phase 6.1 minutes. The rows now start with `adc_dc` and `model_agreement`, the longest runs, so the many short runs fill the other cores behind them. Beside the converter on one more core, the drawn blocks' configurations took about 5.5 minutes (comparator), 1 minute (array) and 4.5 minutes (drivers) one after another, counted from the times that each check printed. Extraction took 20 s for the comparator, 7 s for the array and 19 s for the drivers in their own configurations (the drivers with wire resistance), and 1 to 2 s a cell in the converter's configuration, whose extraction is capacitance only: the 612 MIM units of each array are one cell, extracted once for both sides.
 

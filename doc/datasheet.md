@@ -66,7 +66,7 @@ All figures come from one run of `.ci/run` on a clean clone (commit 58a3e63), ex
 | Resolution | | 10 bits | | | | |
 | Conversion rate | 1.2 MHz clock | 100 kS/s | | | | |
 | SNDR, worst seed | 1.9 Vpp differential, 44.995 kHz, 4096 samples | 60.89 dB | 60.88 dB | 60.74 dB | 55 dB min | model |
-| SNDR and SFDR, transistor converter | 1.9 Vpp, 45.3125 kHz, 64 coherent conversions, `make sine-record` | stopped after 21 of 66 conversions | 61.68 dB, 69.65 dB | 61.14 dB, 69.78 dB | | extracted |
+| SNDR and SFDR, transistor converter | 1.9 Vpp, 45.3125 kHz, 64 coherent conversions, `make sine-record` | 61.42 dB, 68.68 dB | 61.68 dB, 69.65 dB | 61.14 dB, 69.78 dB | | extracted |
 | DNL, worst seed | ramp, 72 hits a code | -0.34 to +0.31 LSB | -0.20 to +0.23 LSB | -0.21 to +0.20 LSB | ±0.8 LSB, no missing code | model |
 | Missing codes | 30 seeds a corner | 0 | 0 | 0 | 0 | model |
 | DC code error after best-fit offset and gain | 16 inputs over ±0.95 V, trim word 0 | -0.49 to +0.44 LSB | -0.41 to +0.49 LSB | -0.77 to +0.21 LSB | ±2 LSB | extracted |
@@ -143,4 +143,4 @@ The macro's estimate stays within the plan's 0.05 mm2 with a 5 um ring round it 
 - VREF supplies the arrays' bottom plates. Its current is drawn in steps during each conversion and must settle within 100 ns through your reference's source impedance (100 ohm was simulated).
 - TRIM must be static during conversions. Each TRIM pin drives one minimum inverter inside the comparator.
 - The full scale is ±VREF/(1+p), where p is the capacitance on each top plate that never switches, as a share of the switched array: the dummy unit with its 76 fF of wiring to BD, the 15 fF of wiring to the substrate, and the switch and comparator, about 1.7% in all. This is the gain error in the results table.
-- If you simulate the transistor netlists in ngspice, keep the transient step at 2 ns or less from the comparator clock's fall until about 150 ns after it, set `option abstol=1e-11` (10 pA), and for a deck with XSPICE devices `set xtrtol=2`. The kit's PSP model has no voltage limiting, and a step that spans a latch's whole regeneration can send Newton to voltages where it returns NaN, after which ngspice stops with "timestep too small". Elsewhere in the cycle the project's DC decks allow 10 ns, and they hold the 2 ns in the decisions with the step pacer of `benches/step_pacer.sp`, which you can copy into your own deck beside the macro. These settings held in every DC run of the project. For a moving input, limit the step to 0.5 ns over the whole run. With 2 ns a 66-conversion sine at tt_1p20_27 stopped after 21 conversions, and with 0.5 ns SINE_TT_DATASHEET (`doc/failures/moving-input-timestep.md`, `doc/sine_record.md`).
+- If you simulate the transistor netlists in ngspice, keep the transient step at 2 ns or less from the comparator clock's fall until about 150 ns after it, set `option abstol=1e-11` (10 pA), and for a deck with XSPICE devices `set xtrtol=2`. The kit's PSP model has no voltage limiting, and a step that spans a latch's whole regeneration can send Newton to voltages where it returns NaN, after which ngspice stops with "timestep too small". Elsewhere in the cycle the project's DC decks allow 10 ns, and they hold the 2 ns in the decisions with the step pacer of `benches/step_pacer.sp`, which you can copy into your own deck beside the macro. These settings held in every DC run of the project. For a moving input, limit the step to 0.5 ns over the whole run. With 2 ns a 66-conversion sine at tt_1p20_27 stopped after 21 conversions, and with 0.5 ns it completed all 66 (`doc/failures/moving-input-timestep.md`, `doc/sine_record.md`).

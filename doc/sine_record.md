@@ -16,9 +16,9 @@ CPU time is ngspice's own count of its analysis time.
 
 | Corner | Extracted | Solver settings | Conversions completed | SNDR (dB) | SFDR (dB) | Ideal SNDR (dB) | CPU time (s) | Note |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20_27 | cdac, comparator, dac_driver | step at most 2n, xtrtol 2, abstol 1e-11 | 21 of 66 |  |  |  | 1858 | stopped with "timestep too small" at 224.61 us |
-| ss_1p08_m10 | cdac, comparator, dac_driver | step at most 2n, xtrtol 2, abstol 1e-11 | 66 of 66 | 61.68 | 69.65 | 60.57 | 4025 | largest spur in bin 12 (harmonic 4) |
-| ff_1p32_70 | cdac, comparator, dac_driver | step at most 2n, xtrtol 2, abstol 1e-11 | 66 of 66 | 61.14 | 69.78 | 60.57 | 4078 | largest spur in bin 18 (harmonic 6) |
+| tt_1p20_27 | cdac, comparator, dac_driver | step at most 5e-10, xtrtol 2, abstol 1e-11 | 66 of 66 | 61.42 | 68.68 | 60.57 | 7400 | largest spur in bin 28 |
+| ss_1p08_m10 | cdac, comparator, dac_driver | step at most 2n, xtrtol 2, abstol 1e-11 | 66 of 66 | 61.68 | 69.65 | 60.57 | 3897 | largest spur in bin 12 (harmonic 4) |
+| ff_1p32_70 | cdac, comparator, dac_driver | step at most 2n, xtrtol 2, abstol 1e-11 | 66 of 66 | 61.14 | 69.78 | 60.57 | 3961 | largest spur in bin 18 (harmonic 6) |
 
 The runs were made with these commands, in the order of the table, each with `--out` a folder of its own:
 

@@ -33,7 +33,7 @@ The cause lies in the simulator: a compiled model with no voltage limiting and a
 
 What holds is a short step wherever a latch can turn on. Every stop seen fell within 70 ns of a comparator clock fall, and the main latch follows the pre-latch's release 85 to 115 ns after the fall. The DC decks (`adc_dc`, `trim_pins`, `model_agreement`) therefore hold the step at 2 ns or less from 2 to 152 ns after each clock fall and allow 10 ns elsewhere, with `xtrtol` 2 and an absolute current tolerance of 10 pA. ngspice cannot change a transient's step limit as it runs, and a PWL source with corners every nanosecond restarts the step at a tenth of the gap after each corner, so the decks place `benches/step_pacer.sp` beside the converter: two sources in quadrature on two of the kit's wire loads, enabled by a pulse in that window, whose truncation error keeps the step under 2 ns there. Nothing connects the pacer to the converter. The 2 ns step held in every DC run made with it, and the pacer costs about a quarter less CPU than a 2 ns limit over the whole run (`adc_dc` in 761 to 774 CPU-s a corner against about 1000 s), with every code within one of the 2 ns runs.
 
-A moving input needs a shorter step in the decisions. The 66-conversion record of `make sine-record` completed all 66 conversions at ss_1p08_m10 and ff_1p32_70 with the 2 ns limit over the whole run, but stopped at tt_1p20_27 at 224.61 us after 21 conversions, and a 0.5 ns step (`tmax = 0.5e-9` in the record's corner parameters) SINE_TT_RESULT. The datasheet's integration notes give both settings.
+A moving input needs a shorter step in the decisions. The 66-conversion record of `make sine-record` completed all 66 conversions at ss_1p08_m10 and ff_1p32_70 with the 2 ns limit over the whole run, but stopped at tt_1p20_27 at 224.61 us after 21 conversions, and a 0.5 ns step (`tmax = 0.5e-9` in the record's corner parameters) completed all 66 there (61.42 dB SNDR, 68.68 dB SFDR, 7400 CPU-seconds). The datasheet's integration notes give both settings.
 
 ## Runs
 
@@ -51,4 +51,5 @@ At tt_1p20_27 on the drawn arrays, drivers and comparator with the 10 pA toleran
 - The record's sine for 3 conversions, run directly with ngspice, with a 10 ns step: stopped at 37.13 us, 42 ns after a comparator clock fall. With `option itl4=4`, `itl4=30` or `maxord=3` added: the same stop. With `option rshunt=1e12` or `1e13`: 8 of 8 conversions. At ss_1p08_m10 and ff_1p32_70 with the 10 ns step and no shunt: 8 of 8 conversions.
 - `adc_dc` with a 10 ns step and `option rshunt=1e12`: stopped at 15.49 us at ss_1p08_m10; 16 of 16 conversions at tt_1p20_27 and ff_1p32_70.
 - `adc_dc` with the pacer and a 10 ns step elsewhere: 16 of 16 conversions at all three corners.
-- One conversion of the record's sine with the pacer tuned to 0.5 ns in the window: 18% more CPU than the 2 ns limit over the whole run, so the record keeps a plain step limit.
+- One conversion of the record's sine with the pacer tuned to 0.5 ns in the window: about a fifth more CPU than the 2 ns limit over the whole run, so the record keeps a plain step limit.
+- `signoff sim records/lulsar_sine.toml adc_sine --corner tt_1p20_27 -j 1` with the 0.5 ns step: 66 of 66 conversions, 7400 CPU-seconds (`doc/sine_record.md`).
