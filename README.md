@@ -23,12 +23,12 @@ The integrator's guide is the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-The comparator, both capacitor arrays and their drivers are drawn, and every row below simulates their extracted netlists. The switches and the boundary cells are still schematics, so `signoff` labels the converter's figures "schematic" ("on the schematic" in its table). Rows marked model come from the real-number model, whose parameters come from block runs of the same netlists at the same corner, and whose comparator noise is an estimate from `.noise`. A model sample with mismatch is a draw from the kit's distributions and not the transistor converter's part of the same seed number: ngspice draws each device's mismatch in the order in which a deck expands its devices, so the comparator-alone decks and the converter deck give different parts for one seed. No figure below pairs two decks of one seed as one part, and `trim_pins` and `model_agreement` run without mismatch. The figures were printed by one run of `.ci/run` on a clean clone of commit 58a3e63, whose later commits change only documents, the datasheet's plots, the record's generator and its test, and the pending list, and CI prints them again on every run. Every configuration ends in SIGNOFF PASS. `signoff/pending` lists the long sine record, which no configuration judges and which is not yet complete at every corner with settings that hold, and CI's wall time. The limits are the specification's, except the rows marked as the project's own.
+The comparator, both capacitor arrays and their drivers are drawn, and every row below simulates their extracted netlists. The switches and the boundary cells are still schematics, so `signoff` labels the converter's figures "schematic" ("on the schematic" in its table). Rows marked model come from the real-number model, whose parameters come from block runs of the same netlists at the same corner, and whose comparator noise is an estimate from `.noise`. A model sample with mismatch is a draw from the kit's distributions and not the transistor converter's part of the same seed number: ngspice draws each device's mismatch in the order in which a deck expands its devices, so the comparator-alone decks and the converter deck give different parts for one seed. No figure below pairs two decks of one seed as one part, and `trim_pins` and `model_agreement` run without mismatch. The figures were printed by one run of `.ci/run` on a clean clone of commit 7eb0508, whose later commits change only documents and the datasheet's plots, and CI prints them again on every run. Every configuration ends in SIGNOFF PASS, and `signoff/pending` is empty. The limits are the specification's, except the rows marked as the project's own. The model's figures at tt_1p20_27 (`dnl`) and its trim residual at ss_1p08_m10 and ff_1p32_70 differ from earlier runs because the model bench now measures the held word's offset at the word that the search found. It used to measure it at the search's last trial word, which differs from the found word when that trial is rejected, as it was in about half the seeds.
 
 | Row | Limit | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Source |
 |---|---|---|---|---|---|
 | function_typical: code error, 16 DC inputs over ±0.95 V, after best-fit offset and gain | ±2 LSB | -0.49 to +0.44 | | | extracted |
-| dc_linearity: the same at every corner | ±2 LSB | -0.49 to +0.44 | -0.41 to +0.49 | -0.77 to +0.21 | extracted |
+| dc_linearity: the same at every corner | ±2 LSB | -0.49 to +0.44 | -0.45 to +0.44 | -0.77 to +0.21 | extracted |
 | offset_trimmed: residual offset over supply and temperature, 30 seeds | ±1.5 mV | -0.68 to +0.33 | -0.63 to +0.28 | -0.73 to +0.53 | extracted |
 | offset_cm_shift (own): trimmed offset over common mode 0.5 to 0 V, largest minus smallest, 30 seeds | 1.0 mV | 0.125 | 0.125 | 0.125 | extracted |
 | comp_resolve: decision time for ±0.6 mV about the threshold, common mode 0.5 to 0 V | 200 ns | 57 to 112 | 77 to 130 | 52 to 114 | extracted |
@@ -36,9 +36,9 @@ The comparator, both capacitor arrays and their drivers are drawn, and every row
 | switch_device_voltage (own): largest device voltage in the switches over that run | 1.45 V | 1.31 | 1.33 | 1.38 | schematic switch |
 | sndr: 1.9 Vpp sine at 44.995 kHz, 4096 samples, worst of 30 seeds | 55 dB min | 60.89 | 60.88 | 60.74 | model |
 | sndr_stretch: the same | 58 dB min (stretch) | met | met | met | model |
-| dnl: most negative and most positive, 30 seeds, ramp with 72 hits a code | ±0.8 LSB | -0.34 to +0.31 | | | model |
-| dnl_corners (own): the same at every corner | ±0.8 LSB | -0.34 to +0.31 | -0.20 to +0.23 | -0.21 to +0.20 | model |
-| model_trim_noise (own): residual at 27 C, 1.2 V and 0.5 V after the 63-vote search on the model with noise, 30 seeds | ±0.75 mV | -0.35 to -0.05 | -0.64 to +0.55 | -0.55 to +0.45 | model |
+| dnl: most negative and most positive, 30 seeds, ramp with 72 hits a code | ±0.8 LSB | -0.24 to +0.18 | | | model |
+| dnl_corners (own): the same at every corner | ±0.8 LSB | -0.24 to +0.18 | -0.20 to +0.23 | -0.21 to +0.20 | model |
+| model_trim_noise (own): residual at 27 C, 1.2 V and 0.5 V after the 63-vote search on the model with noise, 30 seeds | ±0.75 mV | -0.35 to -0.05 | -0.64 to +0.15 | -0.55 to +0.15 | model |
 | model_agreement: model code minus transistor code, 16 DC inputs | ±1 LSB | -1 to 0 | | | model and extracted |
 | power_analog: VDD and VREF power at 100 kS/s | 12 uW | 2.13 | | | extracted |
 | power_logic: routed logic at the typical library, 1.2 MHz, simulated activity | 12 uW | 3.75 | | | flow |
@@ -53,7 +53,7 @@ The comparator, both capacitor arrays and their drivers are drawn, and every row
 | gain_error (reported) | | 1.56% | 1.43% | 1.73% | extracted |
 | full scale from the fit (reported by `adc_dc`) | | ±0.985 V | ±0.986 V | ±0.983 V | extracted |
 
-Every planted fault is caught: the switch driven from VDD fails switch_sfdr, the TRIM pins wired in reverse fail trim_pins, one bit 7 unit of the drawn array joined to the bit 8 line fails dnl (DNL of -1.0 to +2.29 LSB over the 30 seeds at typical, 16 missing codes in all), and a step decode one phase late fails logic_bench. Each drawn block's own layout fault fails its LVS.
+Every planted fault is caught: the switch driven from VDD fails switch_sfdr, the TRIM pins wired in reverse fail trim_pins, one bit 7 unit of the drawn array joined to the bit 8 line fails dnl (DNL of -1.0 to +2.16 LSB over the 30 seeds at typical, 21 missing codes in all), and a step decode one phase late fails logic_bench. Each drawn block's own layout fault fails its LVS.
 
 ### Drawn blocks
 
@@ -81,7 +81,7 @@ The extracted wiring adds 20.0 fF to XP, 19.7 fF to XN, 8.3 fF to LP and 8.2 fF 
 
 The model's comparator input noise is 0.13 to 0.22 mV rms (estimate from `.noise`, the larger of 0.5 V and 0 V common mode, integrated over the time from the clock edge to the pre-latch's onset), below the 0.35 mV budget. The model's SNDR lies within 0.8 dB of the 61.5 dB that an ideal 10-bit converter gives at this amplitude, and the model agrees with the transistors on every input within one code. The long sine record of the transistor converter (`make sine-record`, `doc/sine_record.md`, 64 coherent codes of a 1.9 Vpp sine at 45.3125 kHz) gives 61.42 dB SNDR and 68.68 dB SFDR at tt_1p20_27, 61.68 dB and 69.65 dB at ss_1p08_m10 and 61.14 dB and 69.78 dB at ff_1p32_70, beside the model's 60.74 to 61.33 dB. All 66 conversions completed at every corner, at tt_1p20_27 with a 0.5 ns step, since the 2 ns step that held at the other two corners stopped there after 21 conversions.
 
-Four budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner (52 to 130 ns), because the comparator's pre-latch is held until 85 to 100 ns after the clock falls. The comparator takes 1.0 pJ a decision at typical and 3.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included, because the losing side of the pre-latch carries the tail current until its release. The logic takes 3.75 uW against 3.0 uW (`doc/failures/logic-power-budget.md`). `adc_dc` costs more than its 6 CPU-minutes a run. A model run now takes 25 to 29 CPU-seconds on average at the three corners in CI, within its 30.
+Four budgets of the plan are missed, none of them a limit. The decision time exceeds its 50 ns budget at every corner (52 to 130 ns), because the comparator's pre-latch is held until 85 to 100 ns after the clock falls. The comparator takes 1.0 pJ a decision at typical and 3.0 pJ at ff_1p32_70 against 0.3 pJ, over whole clock cycles and leakage included. Its release stage draws a large share of that, because the input of its minimum inverter ramps slowly through the window where both devices conduct (R17 in `doc/design_review.rst`, not yet mended). The logic takes 3.75 uW against 3.0 uW (`doc/failures/logic-power-budget.md`). `adc_dc` costs more than its 6 CPU-minutes a run. A model run takes 16.7 CPU-seconds on average in CI, within its 30.
 
 ## Ports
 
@@ -146,24 +146,42 @@ Every bench feeds its signals through a real source impedance with real edges (5
 
 | Bench | Kind | Measures | Rows | CPU time of one run |
 |---|---|---|---|---|
-| `comp_speed` | deck and `lulsar/prelatch.py` | at common modes 0.5 to 0 V the threshold at reltol 2e-5, searched from the last common mode's threshold with each search decision ended 5 ns after SET or CLEAR rises, then the decision time for ±0.6 mV about it over a whole clock cycle, inputs on cap_cmim units of one array's area and the drawn array's 91.4 fF of top-plate parasitic; the pre-latch's release after its decision in regeneration time constants; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations), prelatch_release_margin (own, comparator configuration) | about 140 s wall a corner in the comparator's configuration on one core in CI |
+| `comp_speed` | deck and `lulsar/prelatch.py` | at common modes 0.5 to 0 V the threshold at reltol 2e-5, searched from the last common mode's threshold with each search decision ended 5 ns after SET or CLEAR rises, then the decision time for ±0.6 mV about it over a whole clock cycle, inputs on cap_cmim units of one array's area and the drawn array's 91.4 fF of top-plate parasitic; the pre-latch's release after its decision in regeneration time constants; the pair's source-drain voltage at the pre-latch onset at 0 V, energy a decision, input capacitance | comp_resolve (both configurations), prelatch_release_margin (own, comparator configuration) | 31 s a run in CI |
 | `comp_decision` | deck, filled by `comp_trim` and the model's block runs | one decision of the comparator on the DAC load; the plain deck that the command benches fill with their parameters | none | seconds |
-| `comp_trim` | command, `benches/comp_trim.py` on `benches/comp_decision.sp` | each decision a transient that stops once SET or CLEAR has passed VDD/2 and the outputs have reached the rails, each bisection probing first where the threshold is expected; untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 65 to 67 s on average at the three corners over the 90 runs of CI, 54 to 87 s |
-| `trim_carries` | command, `benches/comp_trim.py --carries` | the offset at words -17 to 16 about the word's major carries, at 0.5 V common mode and the corner's own supply and temperature, bisected to 0.02 mV, and the step across each carry | trim_carry_steps (own) | 59 to 72 s in CI (108 decisions) |
-| `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr, switch_device_voltage (own) | 69 s at tt_1p20_27 |
-| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, the step at most 2 ns from 2 to 152 ns after each clock fall (`benches/step_pacer.sp`) and 10 ns elsewhere, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 24 to 25 min a run in CI, wall time (14.6 min at ff_1p32_70 outside CI) |
-| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 357 and 360 s in CI |
-| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 25 s at tt, 29 s at ss and 27 s at ff on average over the 90 runs of CI, 23 to 34 s |
-| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted cells) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlists, at word 0, without mismatch | model_agreement | 973 s in CI |
+| `comp_trim` | command, `benches/comp_trim.py` on `benches/comp_decision.sp` | each decision a transient that stops once SET or CLEAR has passed VDD/2 and the outputs have reached the rails, each bisection probing first where the threshold is expected; untrimmed offset, production trim search at 27 C and 1.2 V, the held word's offset at 3 supplies and 3 temperatures, trimmed offset at 0.5, 0.25, 0.125, 0.0625 and 0 V common mode at the corner's own supply and temperature, trim step at 0.5 V and 0 V | offset_trimmed, offset_cm_shift, offset_sigma_untrimmed | 27.6 s on average over the 90 runs of CI, 23 to 36 s |
+| `trim_carries` | command, `benches/comp_trim.py --carries` | the offset at words -17 to 16 about the word's major carries, at 0.5 V common mode and the corner's own supply and temperature, bisected to 0.02 mV, and the step across each carry | trim_carry_steps (own) | 32 to 34 s in CI |
+| `switch_sfdr` | deck and `lulsar/sfdr.py` | SFDR of 64 coherent held samples of a 1.9 Vpp sine at 45.3125 kHz on the DAC load, each read at the LSB decision; peak device voltages in the switch | switch_sfdr, switch_device_voltage (own) | 66 s a run in CI |
+| `adc_dc` | deck with d_cosim and `lulsar/dcfit.py` | the whole converter from a supply ramp and reset, the step at most 2 ns from 2 to 152 ns after each clock fall (`benches/step_pacer.sp`) and 10 ns elsewhere, 16 DC inputs over ±0.95 V with a reset in conversion 9, code error after best-fit offset and gain, gain error, full scale, VDD and VREF power over six whole conversions | function_typical, dc_linearity, power_analog, gain_error | 13.6 min a run in CI |
+| `trim_pins` | command, `benches/trim_pins.py` | the trim search through the converter's TRIM pins and DOUT[9] against the search on the comparator alone, one run for each input offset (the row's `offset_mv` parameter), for words +21 and -22 | trim_pins (own) | 298 s a run in CI |
+| `model` | command, `benches/model.py` | block runs of this corner and seed (production trim search on the transistors, offset at the held word at 27 C and 1.2 V, trim step from words -32 and +31, offset at five common modes at the corner's own supply and temperature, each bit's capacitance on each side and the top-plate parasitic by `.ac`, the pair's noise from a biased `.noise` fixture), then the model: the 63-vote trim search with noise, a 4096-sample 1.9 Vpp sine at 44.995 kHz, a ramp with 72 hits a code | sndr, sndr_stretch, dnl, dnl_corners (own), model_trim_noise (own) | 16.7 s on average over the 90 runs of CI, 14 to 20 s |
+| `model_agreement` | command, `benches/model_agreement.py` | the transistor converter (extracted cells) on the 16 inputs of `adc_dc` from one reset, and the model, silent, with parameters from block runs of the same netlists, at word 0, without mismatch | model_agreement | 782 s in CI |
 | `logic` | command, `benches/logic.py`, no corners | `rtl/lulsar_sar.sv` around the model in Icarus: 1050 conversions with every code, over-range inputs, phase and DRDY checks, resets in five phases and from power-up; unknown outputs after reset | logic_bench, logic_reset | 1 s |
 | `flow` | command, `flow/run_flow.py`, no corners | the kit's stock OpenROAD flow on the logic at 1.2 MHz, slow and fast corners with a 5% derate, slack of the routed design at each corner, router violations, power at the typical library with the activity of 20 simulated conversions | logic_setup_slack, logic_hold_slack, logic_route, power_logic | 63 s in CI, 70 s wall |
-| `adc_sine` | deck with d_cosim and `lulsar/sine_record.py`, `make crossings` and `make sine-record` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up among the crossings; 66 conversions of a coherent 1.9 Vpp sine at 45.3125 kHz at each corner in `records/lulsar_sine.toml`, SNDR and SFDR of the last 64 codes | none, recorded in `doc/crossings.md` and `doc/sine_record.md` | about 7 min for six conversions, about 65 min for 66 |
+| `adc_sine` | deck with d_cosim and `lulsar/sine_record.py`, `make crossings` and `make sine-record` only | six conversions of a 1.9 Vpp, 45 kHz sine from power-up among the crossings; 66 conversions of a coherent 1.9 Vpp sine at 45.3125 kHz at each corner in `records/lulsar_sine.toml`, SNDR and SFDR of the last 64 codes | none, recorded in `doc/crossings.md` and `doc/sine_record.md` | about 7 min for six conversions; for 66, about 65 min with the 2 ns step and 123 min with 0.5 ns (`doc/sine_record.md`) |
 | `cdac_weights` | deck and `lulsar/cdac_weights.py`, array configuration | `.ac` on the extracted array alone: each bit's capacitance to the top plate, its weight error against its binary ideal, the top-plate parasitic | cdac_weight_error, cdac_top_parasitic, cdac_top_parasitic_bcs (own) | seconds |
 | `driver_step` | deck and `lulsar/driver_step.py`, driver configuration | the extracted drivers with wire resistance on 2^k cap_cmim units a bit, VREF through 100 ohm: time from each C8 edge until the top plate stays within 0.1 VREF/1024 of its final value | driver_settle (own) | about 20 s |
 
 `adc_dc` misses its CPU budget of 6 minutes a run. It needs `reltol=1e-4`, because a looser tolerance loses charge on the floating top plates (`doc/failures/converter-reltol.md`), and a step of at most 2 ns wherever a latch can regenerate, with an absolute current tolerance of 10 pA, so that the kit's models converge through every decision (`doc/failures/moving-input-timestep.md`). ngspice cannot change a transient's step limit as it runs, so the converter decks (`adc_dc`, `model_agreement`, `trim_pins`) place the step pacer of `benches/step_pacer.sp` beside the converter: two sources in quadrature on two wire loads, switched on from 2 to 152 ns after each clock fall, whose truncation error holds the step under 2 ns there while the rest of each cycle runs at 10 ns. Nothing connects it to the converter. Because the deck holds XSPICE devices, ngspice cuts the transient's trtol from 7 to 1 for the whole circuit, and the decks set it back to 2, which saves about 11% with the same codes (7 changes the code of the +0.95 V input). Device evaluation takes about 90% of the time, 127 of its roughly 400 transistors are in the extracted comparator, and 63 of those are trim-bank capacitor fingers. KLU (`.option klu`) made the deck slower, not faster (`doc/failures/converter-cpu-time.md`).
 
-`.ci/run` on a clean clone of commit 58a3e63 took 48.4 minutes on 8 cores, with an empty HOME, against the 40 minutes aimed at, so that target is not shown. Two to three single-core runs of `make sine-record` shared the machine for the whole run, so every figure of time here is high by an unknown share, and CI's wall time on a quiet machine is still to be measured (`signoff/pending`). Counted as the phases that `signoff` runs one after another, the build and pytest took about one minute, the converter's spec runs 41.5 minutes and its fault phase 6.1 minutes. The rows now start with `adc_dc` and `model_agreement`, the longest runs, so the many short runs fill the other cores behind them. Beside the converter on one more core, the drawn blocks' configurations took about 5.5 minutes (comparator), 1 minute (array) and 4.5 minutes (drivers) one after another, counted from the times that each check printed. Extraction took 20 s for the comparator, 7 s for the array and 19 s for the drivers in their own configurations (the drivers with wire resistance), and 1 to 2 s a cell in the converter's configuration, whose extraction is capacitance only: the 612 MIM units of each array are one cell, extracted once for both sides.
+The times in the table come from the CI run on a clean clone of commit 7eb0508 named below. Those of the command benches are the CPU time that each bench prints for its children. Those of the decks are the wall time of each run, with every core busy and one more worker than cores, so they lie a little above their CPU time.
+
+### CI's cost
+
+`.ci/run` prints the CPU time of its whole process tree (user and system of every child) and its wall time at its end, and `make test` gives `signoff` a worker for every core that `nproc` counts. On a clean clone of commit 7eb0508, with an empty HOME and a copy of `../shared` beside it, on an otherwise quiet machine with 8 cores, it printed 163.2 CPU-minutes and 26 minutes of wall time, and every configuration ended in SIGNOFF PASS. The converter's spec runs took 20.9 minutes and its fault phase 5.0 minutes, after about a minute of build and pytest. Beside them on one more worker, the drawn blocks' configurations took about 4 minutes (comparator, of which DRC 121 s and `comp_speed` 121 s), 0.6 minutes (array) and 1.6 minutes (drivers), counted from the times that each check printed. A machine with 2 cores was not tried. There the same CPU time needs about 82 minutes at best, within CI's 120.
+
+CI on a clean clone of 9dc92cb, before the benches below were changed, used about 270 CPU-minutes in its process tree and 43.8 minutes of wall time on a quiet 8-core machine, and the CPU time of each bench in the table was counted from its run folders. No row, limit, corner, sample count or fault changed between the two.
+
+| Bench | Runs in CI | What changed | Figures, 9dc92cb to 7eb0508 | CPU-minutes, 9dc92cb | CPU-minutes, 7eb0508 |
+|---|---|---|---|---|---|
+| `comp_trim` | 90 | each decision stops when SET or CLEAR rises; each bisection probes first where the threshold is expected, on the same cells | offset_trimmed, offset_cm_shift and offset_sigma_untrimmed the same at every corner | 101 | 41.5 |
+| `model` | 90, and 30 under the DAC fault | the comparator runs as in `comp_trim`; the held word's offset measured at the found word (`doc/failures/model-held-word-offset.md`) | sndr and dnl_corners at ss and ff the same; dnl at tt from -0.34 to +0.31 LSB to -0.24 to +0.18 LSB, model_trim_noise at ss and ff from +0.55 and +0.45 mV at most to +0.15 mV, from the fix | 41 | 25.1, and 8.0 under the fault |
+| `adc_dc` | 3 | the step paced at 2 ns from 2 to 152 ns after each clock fall, 10 ns elsewhere | the same codes at tt_1p20_27 (compared with a run of 9dc92cb); the same figures at ff_1p32_70; at ss_1p08_m10 the code error from -0.41 to +0.49 LSB to -0.45 to +0.44 LSB; gain error, full scale and power the same at every corner | 59 | 40.8 (wall) |
+| `model_agreement` | 1 | the paced step; its comparator runs as in `model` | -1 to 0 codes, the same | 20 | 13.0 |
+| `trim_pins` | 2, and 2 under the reversed pins | the paced step, `xtrtol` 2 as in `adc_dc`; the comparator-alone search as in `comp_trim` | words +21 and -22 through the pins and alone, the same | 13 | 9.9, and 9.9 under the fault |
+| `comp_speed` | 3, and 3 in the comparator's configuration | each search starts from the last common mode's threshold and stops at SET or CLEAR | every figure the same to the digit printed | 3 | 1.5 (wall) |
+| `trim_carries` | 3 | as `comp_trim` | the same | 3 | 1.6 |
+
+`switch_sfdr` (3 runs, and 3 under the switch fault, 3.3 minutes each), the flow (1.0 minute) and the logic bench did not change. The rows `latchup_tie_distance` and `wide_line_space_margin`, with `benches/layout_rules.py`, `lulsar/layout_rules.py` and their test, were removed, because the kit's DRC deck that `signoff` runs checks LU.b and the wide-line spaces itself.
 
 The measurement scripts (`lulsar/dcfit.py`, `lulsar/sfdr.py`, `lulsar/trim.py`, `lulsar/converter.py`, `lulsar/model.py`, `lulsar/blocks.py`, `lulsar/comparator_deck.py`, `lulsar/prelatch.py`, `lulsar/cdac_weights.py`, `lulsar/driver_step.py`, `lulsar/sine_record.py`, `lulsar/flow_reports.py`, `benches/logic.py`, the carry steps of `benches/comp_trim.py` and the datasheet scripts) have their own tests under `tests/`, run by `make pytest`, with their inputs in `tests/cases/` or drawn by the tests themselves.
 

@@ -59,7 +59,7 @@ The majority vote matters: with a single conversion a step, the comparator's noi
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (commit 58a3e63), except those of the long sine record, which come from `make sine-record` (`sine_record.md`). Ranges are over the 30 mismatch seeds where a row has them, and worst cases are over the three corners.
+All figures come from one run of `.ci/run` on a clean clone (commit 7eb0508), except those of the long sine record, which come from `make sine-record` (`sine_record.md`). Ranges are over the 30 mismatch seeds where a row has them, and worst cases are over the three corners.
 
 | Parameter | Conditions | tt_1p20_27 | ss_1p08_m10 | ff_1p32_70 | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ All figures come from one run of `.ci/run` on a clean clone (commit 58a3e63), ex
 | Conversion rate | 1.2 MHz clock | 100 kS/s | | | | |
 | SNDR, worst seed | 1.9 Vpp differential, 44.995 kHz, 4096 samples | 60.89 dB | 60.88 dB | 60.74 dB | 55 dB min | model |
 | SNDR and SFDR, transistor converter | 1.9 Vpp, 45.3125 kHz, 64 coherent conversions, `make sine-record` | 61.42 dB, 68.68 dB | 61.68 dB, 69.65 dB | 61.14 dB, 69.78 dB | | extracted |
-| DNL, worst seed | ramp, 72 hits a code | -0.34 to +0.31 LSB | -0.20 to +0.23 LSB | -0.21 to +0.20 LSB | ±0.8 LSB, no missing code | model |
+| DNL, worst seed | ramp, 72 hits a code | -0.24 to +0.18 LSB | -0.20 to +0.23 LSB | -0.21 to +0.20 LSB | ±0.8 LSB, no missing code | model |
 | Missing codes | 30 seeds a corner | 0 | 0 | 0 | 0 | model |
-| DC code error after best-fit offset and gain | 16 inputs over ±0.95 V, trim word 0 | -0.49 to +0.44 LSB | -0.41 to +0.49 LSB | -0.77 to +0.21 LSB | ±2 LSB | extracted |
+| DC code error after best-fit offset and gain | 16 inputs over ±0.95 V, trim word 0 | -0.49 to +0.44 LSB | -0.45 to +0.44 LSB | -0.77 to +0.21 LSB | ±2 LSB | extracted |
 | Gain error | best fit against 1.953 mV a code | 1.56% | 1.43% | 1.73% | | extracted |
 | Full scale | best fit | ±0.985 V | ±0.986 V | ±0.983 V | | extracted |
 | Model against transistors | 16 inputs, same netlists, no mismatch | -1 to 0 codes | | | ±1 LSB | model, extracted |
@@ -78,7 +78,7 @@ All figures come from one run of `.ci/run` on a clean clone (commit 58a3e63), ex
 | Trimmed offset change over common mode 0.5 to 0 V | corner's own supply and temperature | 0.125 mV | 0.125 mV | 0.125 mV | 1.0 mV (own) | extracted |
 | Trim step, mean of 30 seeds | 27 C, 1.2 V, words -32 to +31 | 0.40 mV | 0.395 mV | 0.40 mV | | extracted |
 | Trim step across the word's major carries | 0.5 V, corner's own supply and temperature | 0.35 to 0.45 mV | 0.31 to 0.44 mV | 0.37 to 0.48 mV | 0.05 mV min (own) | extracted |
-| Residual after the 63-vote search with noise | 27 C, 1.2 V, 0.5 V | -0.35 to -0.05 mV | -0.64 to +0.55 mV | -0.55 to +0.45 mV | ±0.75 mV (own) | model |
+| Residual after the 63-vote search with noise | 27 C, 1.2 V, 0.5 V | -0.35 to -0.05 mV | -0.64 to +0.15 mV | -0.55 to +0.15 mV | ±0.75 mV (own) | model |
 | Comparator input noise, estimate from `.noise` | pair biased at its tail current | 0.13 to 0.18 mV rms | 0.13 to 0.16 mV rms | 0.16 to 0.22 mV rms | | schematic pair, extracted timing |
 | Comparator decision time, ±0.6 mV | common mode 0.5 to 0 V | 57 to 112 ns | 77 to 130 ns | 52 to 114 ns | 200 ns | extracted |
 | Pre-latch release after its decision | common mode 0.5 to 0 V | 11.7 time constants or more | 4.9 or more | 16.7 or more | 1.6 min (own) | extracted |

@@ -31,7 +31,7 @@ The input, the step limit and the tolerance only decide which step lands on a la
 
 The cause lies in the simulator: a compiled model with no voltage limiting and a retry that restarts from the failed iterate. No deck setting removes it. A 1 Tohm shunt on every node (`option rshunt=1e12` or `1e13`) let a 10 ns step pass the stop at 37.13 us below, but `adc_dc` at ss_1p08_m10 with the same shunt and step stopped at 15.49 us, 67 ns after a clock fall, and the shunt pulls the comparator's floating tail node in reset from 0.49 V to 0.25 V at ss_1p08_m10. An iteration limit of 4 or 30 (`itl4`) and a third integration order stopped at the same instant as the deck without them. Every setting so far only decides which step lands on a latch turn-on.
 
-What holds is a short step wherever a latch can turn on. Every stop seen fell within 70 ns of a comparator clock fall, and the main latch follows the pre-latch's release 85 to 115 ns after the fall. The DC decks (`adc_dc`, `trim_pins`, `model_agreement`) therefore hold the step at 2 ns or less from 2 to 152 ns after each clock fall and allow 10 ns elsewhere, with `xtrtol` 2 and an absolute current tolerance of 10 pA. ngspice cannot change a transient's step limit as it runs, and a PWL source with corners every nanosecond restarts the step at a tenth of the gap after each corner, so the decks place `benches/step_pacer.sp` beside the converter: two sources in quadrature on two of the kit's wire loads, enabled by a pulse in that window, whose truncation error keeps the step under 2 ns there. Nothing connects the pacer to the converter. The 2 ns step held in every DC run made with it, and the pacer costs about a quarter less CPU than a 2 ns limit over the whole run (`adc_dc` in 761 to 774 CPU-s a corner against about 1000 s), with every code within one of the 2 ns runs.
+What holds is a short step wherever a latch can turn on. Every stop seen fell within 70 ns of a comparator clock fall, and the main latch follows the pre-latch's release 85 to 115 ns after the fall. The DC decks (`adc_dc`, `trim_pins`, `model_agreement`) therefore hold the step at 2 ns or less from 2 to 152 ns after each clock fall and allow 10 ns elsewhere, with `xtrtol` 2 and an absolute current tolerance of 10 pA. ngspice cannot change a transient's step limit as it runs, and a PWL source with corners every nanosecond restarts the step at a tenth of the gap after each corner, so the decks place `benches/step_pacer.sp` beside the converter: two sources in quadrature on two of the kit's wire loads, enabled by a pulse in that window, whose truncation error keeps the step under 2 ns there. Nothing connects the pacer to the converter. The 2 ns step held in every DC run made with it, and the pacer costs about a tenth less CPU than a 2 ns limit over the whole run (`adc_dc` in 767 CPU-s at tt_1p20_27 against 850 s for the 2 ns limit, both run beside the same load), with the same codes at tt_1p20_27, the same figures at ff_1p32_70, and at ss_1p08_m10 a code error of -0.45 to +0.44 LSB against -0.41 to +0.49 LSB.
 
 A moving input needs a shorter step in the decisions. The 66-conversion record of `make sine-record` completed all 66 conversions at ss_1p08_m10 and ff_1p32_70 with the 2 ns limit over the whole run, but stopped at tt_1p20_27 at 224.61 us after 21 conversions, and a 0.5 ns step (`tmax = 0.5e-9` in the record's corner parameters) completed all 66 there (61.42 dB SNDR, 68.68 dB SFDR, 7400 CPU-seconds). The datasheet's integration notes give both settings.
 
