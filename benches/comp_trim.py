@@ -424,6 +424,98 @@ def measure_carries(bench):
         print(f"trim_carry_step_mv = {step:.4f}", flush=True)
 
 
+def measure_trim(bench, raw_only):
+    """Find and hold the word, or measure the untrimmed offset alone."""
+    # Search the word with the inputs shorted
+    bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=0)
+    if not raw_only:
+        print("trim search, inputs shorted at 0.5 V", flush=True)
+
+        def decide_word(word):
+            bench.configure(word=word)
+            return bench.decide(TRIM_CM, 0.0)
+
+        word = trim.trim_search(decide_word, votes=BENCH_VOTES, report=say)
+        print(f"trim_word = {word}", flush=True)
+
+    # Measure the untrimmed offset, expected where the word's own
+    # correction would bring it to half a step below zero
+    print("untrimmed offset, word 0, 27 C, 1.2 V", flush=True)
+    bench.configure(word=0)
+    expect = None
+    if not raw_only:
+        step = NEGATIVE_STEP_MV if word < 0 else POSITIVE_STEP_MV
+        expect = (-(word + 0.5) * step, RAW_SPREAD_MV)
+    raw = measure_offset(bench, TRIM_CM, 0.0, RAW_BRACKET_MV, expect=expect)
+    print(f"raw_offset_mv = {raw:.4f}", flush=True)
+    if raw_only:
+        return
+
+    # Hold the word over supply and temperature
+    residuals = {}
+    guess = 0.0
+    for temp in TEMPERATURES:
+        bracket = FAR_BRACKET_MV
+        for vdd in SUPPLIES:
+            print(f"residual at {vdd} V, {temp:g} C", flush=True)
+            bench.configure(temp=temp, vdd=vdd, word=word)
+            guess = measure_offset(bench, TRIM_CM, guess, bracket,
+                                   expect=expected_residual(residuals, temp, vdd))
+            residuals[(temp, vdd)] = guess
+            print(f"residual_offset_mv = {guess:.4f}", flush=True)
+            bracket = NEAR_BRACKET_MV
+
+    # Hold the word over common mode at the corner's own supply and
+    # temperature, where the conversion's decisions fall. The first
+    # point is one of the residuals, which its decisions mostly settle.
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    bench.configure(temp=corner_temp, vdd=corner_vdd, word=word)
+    guess = residuals.get((corner_temp, corner_vdd),
+                          residuals[(TRIM_TEMP, TRIM_VDD)])
+    spread = ROW_SPREAD_MV
+    if (corner_temp, corner_vdd) in residuals:
+        spread = SAME_POINT_SPREAD_MV
+    offsets = []
+    for cm in COMMON_MODES:
+        print(f"trimmed offset at {cm} V common mode, {corner_vdd} V, "
+              f"{corner_temp:g} C", flush=True)
+        guess = measure_offset(bench, cm, guess, CM_BRACKET_MV,
+                               expect=(guess, spread))
+        offsets.append(guess)
+        print(f"trimmed_offset_cm_mv = {guess:.4f}", flush=True)
+        spread = FIRST_CM_SPREAD_MV if len(offsets) == 1 else CM_SPREAD_MV
+    print(f"offset_cm_shift_mv = {max(offsets) - min(offsets):.4f}",
+          flush=True)
+
+    # Measure the step at 27 C and 1.2 V
+    bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=word)
+
+    # Measure the step between the ends of the range
+    slope, bracket = NOMINAL_STEP_MV, STEP_BRACKET_MV
+    if abs(word) >= 4:
+        slope = (residuals[(TRIM_TEMP, TRIM_VDD)] - raw) / word
+        bracket = STEP_BRACKET_MV / 2
+    steps = {}
+    ends = {}
+    for cm in (TRIM_CM, 0.0):
+        for end_word in STEP_WORDS:
+            print(f"offset at word {end_word:+d}, {cm} V common mode",
+                  flush=True)
+            bench.configure(word=end_word)
+            ends[(cm, end_word)] = measure_offset(
+                bench, cm, raw + slope * end_word, bracket,
+                STEP_RESOLUTION_MV, expect=expected_end(raw, ends, cm, end_word))
+        low, high = STEP_WORDS
+        steps[cm] = (ends[(cm, high)] - ends[(cm, low)]) / (high - low)
+        print(f"range {ends[(cm, low)]:+.3f} mV at word {low:+d} to "
+              f"{ends[(cm, high)]:+.3f} mV at word {high:+d}", flush=True)
+    print(f"trim_step_mv = {steps[TRIM_CM]:.4f}", flush=True)
+    print(f"trim_step_cm0_mv = {steps[0.0]:.4f}", flush=True)
+    change = 100.0 * (steps[0.0] / steps[TRIM_CM] - 1.0)
+    print(f"trim_weight_cm_change_pct = {change:.2f}", flush=True)
+
+
 def run(raw_only, carries=False):
     run_dir = os.environ["SIGNOFF_DIR"]
     write_run_files(run_dir, os.environ["SIGNOFF_HEADER"],
@@ -434,96 +526,8 @@ def run(raw_only, carries=False):
     try:
         if carries:
             measure_carries(bench)
-            return
-
-        # Search the word with the inputs shorted
-        bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=0)
-        if not raw_only:
-            print("trim search, inputs shorted at 0.5 V", flush=True)
-
-            def decide_word(word):
-                bench.configure(word=word)
-                return bench.decide(TRIM_CM, 0.0)
-
-            word = trim.trim_search(decide_word, votes=BENCH_VOTES, report=say)
-            print(f"trim_word = {word}", flush=True)
-
-        # Measure the untrimmed offset, expected where the word's own
-        # correction would bring it to half a step below zero
-        print("untrimmed offset, word 0, 27 C, 1.2 V", flush=True)
-        bench.configure(word=0)
-        expect = None
-        if not raw_only:
-            step = NEGATIVE_STEP_MV if word < 0 else POSITIVE_STEP_MV
-            expect = (-(word + 0.5) * step, RAW_SPREAD_MV)
-        raw = measure_offset(bench, TRIM_CM, 0.0, RAW_BRACKET_MV, expect=expect)
-        print(f"raw_offset_mv = {raw:.4f}", flush=True)
-        if raw_only:
-            return
-
-        # Hold the word over supply and temperature
-        residuals = {}
-        guess = 0.0
-        for temp in TEMPERATURES:
-            bracket = FAR_BRACKET_MV
-            for vdd in SUPPLIES:
-                print(f"residual at {vdd} V, {temp:g} C", flush=True)
-                bench.configure(temp=temp, vdd=vdd, word=word)
-                guess = measure_offset(bench, TRIM_CM, guess, bracket,
-                                       expect=expected_residual(residuals, temp, vdd))
-                residuals[(temp, vdd)] = guess
-                print(f"residual_offset_mv = {guess:.4f}", flush=True)
-                bracket = NEAR_BRACKET_MV
-
-        # Hold the word over common mode at the corner's own supply and
-        # temperature, where the conversion's decisions fall. The first
-        # point is one of the residuals, which its decisions mostly settle.
-        corner_vdd = float(os.environ["SIGNOFF_VDD"])
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-        bench.configure(temp=corner_temp, vdd=corner_vdd, word=word)
-        guess = residuals.get((corner_temp, corner_vdd),
-                              residuals[(TRIM_TEMP, TRIM_VDD)])
-        spread = ROW_SPREAD_MV
-        if (corner_temp, corner_vdd) in residuals:
-            spread = SAME_POINT_SPREAD_MV
-        offsets = []
-        for cm in COMMON_MODES:
-            print(f"trimmed offset at {cm} V common mode, {corner_vdd} V, "
-                  f"{corner_temp:g} C", flush=True)
-            guess = measure_offset(bench, cm, guess, CM_BRACKET_MV,
-                                   expect=(guess, spread))
-            offsets.append(guess)
-            print(f"trimmed_offset_cm_mv = {guess:.4f}", flush=True)
-            spread = FIRST_CM_SPREAD_MV if len(offsets) == 1 else CM_SPREAD_MV
-        print(f"offset_cm_shift_mv = {max(offsets) - min(offsets):.4f}",
-              flush=True)
-
-        # Measure the step at 27 C and 1.2 V
-        bench.configure(temp=TRIM_TEMP, vdd=TRIM_VDD, word=word)
-
-        # Measure the step between the ends of the range
-        slope, bracket = NOMINAL_STEP_MV, STEP_BRACKET_MV
-        if abs(word) >= 4:
-            slope = (residuals[(TRIM_TEMP, TRIM_VDD)] - raw) / word
-            bracket = STEP_BRACKET_MV / 2
-        steps = {}
-        ends = {}
-        for cm in (TRIM_CM, 0.0):
-            for end_word in STEP_WORDS:
-                print(f"offset at word {end_word:+d}, {cm} V common mode",
-                      flush=True)
-                bench.configure(word=end_word)
-                ends[(cm, end_word)] = measure_offset(
-                    bench, cm, raw + slope * end_word, bracket,
-                    STEP_RESOLUTION_MV, expect=expected_end(raw, ends, cm, end_word))
-            low, high = STEP_WORDS
-            steps[cm] = (ends[(cm, high)] - ends[(cm, low)]) / (high - low)
-            print(f"range {ends[(cm, low)]:+.3f} mV at word {low:+d} to "
-                  f"{ends[(cm, high)]:+.3f} mV at word {high:+d}", flush=True)
-        print(f"trim_step_mv = {steps[TRIM_CM]:.4f}", flush=True)
-        print(f"trim_step_cm0_mv = {steps[0.0]:.4f}", flush=True)
-        change = 100.0 * (steps[0.0] / steps[TRIM_CM] - 1.0)
-        print(f"trim_weight_cm_change_pct = {change:.2f}", flush=True)
+        else:
+            measure_trim(bench, raw_only)
     finally:
         print(bench.summary(), flush=True)
         code = bench.close()
