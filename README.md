@@ -167,7 +167,7 @@ The times in the table come from the CI run on a clean clone of commit 7eb0508 n
 
 ### CI's cost
 
-`.ci/run` prints the CPU time of its whole process tree (user and system of every child) and its wall time at its end, and `make test` gives `signoff` a worker for every core that `nproc` counts. On a clean clone of commit 7eb0508, with an empty HOME and a copy of `../shared` beside it, on an otherwise quiet machine with 8 cores, it printed 163.2 CPU-minutes and 26 minutes of wall time, and every configuration ended in SIGNOFF PASS. The converter's spec runs took 20.9 minutes and its fault phase 5.0 minutes, after about a minute of build and pytest. Beside them on one more worker, the drawn blocks' configurations took about 4 minutes (comparator, of which DRC 121 s and `comp_speed` 121 s), 0.6 minutes (array) and 1.6 minutes (drivers), counted from the times that each check printed. A machine with 2 cores was not tried. There the same CPU time needs about 82 minutes at best, within CI's 120.
+`.ci/run` prints the CPU time of its whole process tree (user and system of every child) and its wall time at its end, and `make test` gives `signoff` a worker for every core that `nproc` counts. On a clean clone of commit 7eb0508, with an empty HOME and a copy of `../shared` beside it, on an otherwise quiet machine with 8 cores, it printed 163.2 CPU-minutes and 26 minutes of wall time, and every configuration ended in SIGNOFF PASS. The converter's spec runs took 20.9 minutes and its fault phase 5.0 minutes, after about a minute of build and pytest. Beside them on one more worker, the drawn blocks' configurations took about 4 minutes (comparator, of which DRC 121 s and `comp_speed` 121 s), 0.6 minutes (array) and 1.6 minutes (drivers), counted from the times that each check printed. A second run, on a clean clone of commit e19d547, which adds only a check of ngspice's exit code to two short paths of `comp_trim`, printed 172.9 CPU-minutes and 28 minutes with every figure the same, every bench 7 to 10% slower on the same quiet machine. A machine with 2 cores was not tried. There 163 to 173 CPU-minutes need about 82 to 87 minutes at best, within CI's 120.
 
 CI on a clean clone of 9dc92cb, before the benches below were changed, used about 270 CPU-minutes in its process tree and 43.8 minutes of wall time on a quiet 8-core machine, and the CPU time of each bench in the table was counted from its run folders. No row, limit, corner, sample count or fault changed between the two.
 
