@@ -2,7 +2,6 @@
 """Real-number model bench."""
 
 import os
-import resource
 import sys
 import time
 
@@ -70,7 +69,7 @@ def expected_end(trimmed, word, ends, end_word):
 def comparator_runs(run_dir, header, netlist, pdk_root, corner_vdd, corner_temp):
     """Find the word as production does, then measure what the model holds."""
     comp_trim.write_run_files(run_dir, header, netlist, pdk_root)
-    started = cpu_seconds()
+    started = blocks.cpu_seconds()
     bench = comp_trim.ComparatorBench(run_dir)
     figures = {}
     try:
@@ -135,15 +134,10 @@ def comparator_runs(run_dir, header, netlist, pdk_root, corner_vdd, corner_temp)
     finally:
         print(f"comparator: {bench.summary()}", flush=True)
         code = bench.close()
-        print(f"comparator CPU time {cpu_seconds() - started:.1f} s", flush=True)
+        print(f"comparator CPU time {blocks.cpu_seconds() - started:.1f} s", flush=True)
     if code != 0:
         raise NgspiceError(f"ngspice exited with {code}")
     return figures
-
-
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
 
 
 def block_runs(run_dir, header, netlist, pdk_root, vdd, temp):
@@ -248,7 +242,7 @@ def main():
         print(f"model failed: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
-        print(f"CPU time: ngspice and model {cpu_seconds():.1f} s, "
+        print(f"CPU time: ngspice and model {blocks.cpu_seconds():.1f} s, "
               f"bench {time.process_time() - started:.1f} s", flush=True)
     return 0
 
