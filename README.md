@@ -29,7 +29,7 @@ The comparator, both capacitor arrays and their drivers are drawn, and every row
 |---|---|---|---|---|---|
 | function_typical: code error, 16 DC inputs over ±0.95 V, after best-fit offset and gain | ±2 LSB | -0.49 to +0.44 | | | extracted |
 | dc_linearity: the same at every corner | ±2 LSB | -0.49 to +0.44 | -0.45 to +0.44 | -0.77 to +0.21 | extracted |
-| offset_trimmed: residual offset over supply and temperature, 30 seeds | ±1.5 mV | -0.68 to +0.33 | -0.63 to +0.28 | -0.73 to +0.53 | extracted |
+| offset_trimmed: residual offset over supply and temperature, range of the 30 simulated parts | ±1.5 mV | -0.68 to +0.33 | -0.63 to +0.28 | -0.73 to +0.53 | extracted |
 | offset_cm_shift (own): trimmed offset over common mode 0.5 to 0 V, largest minus smallest, 30 seeds | 1.0 mV | 0.125 | 0.125 | 0.125 | extracted |
 | comp_resolve: decision time for ±0.6 mV about the threshold, common mode 0.5 to 0 V | 200 ns | 57 to 112 | 77 to 130 | 52 to 114 | extracted |
 | switch_sfdr: SFDR of the sampled 1.9 Vpp sine, read at the LSB decision | 66 dB min | 102.4 | 101.4 | 73.9 | schematic switch |

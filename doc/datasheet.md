@@ -55,6 +55,8 @@ The comparator's offset is trimmed by TRIM[5:0], a two's-complement word of abou
 2. Search the word MSB first, as a binary search over -32 to +31. At each trial word convert 63 times and take the majority of DOUT[9]. If the majority is 1, keep the trial bit.
 3. Hold the resulting word on TRIM for the life of the part (a fuse read path will replace the pins in a later revision).
 
+At the ends of the supply and temperature ranges the held residual grows with the part's untrimmed offset, so a part that needs a large word can lie outside the range of the 30 simulated parts in the results table.
+
 The majority vote matters: with a single conversion a step, the comparator's noise can reverse a search step. `lulsar/trim.py` holds the search as it is simulated.
 
 ## Results
@@ -74,7 +76,7 @@ All figures come from one run of `.ci/run` on a clean clone (commit 7eb0508), ex
 | Full scale | best fit | ±0.985 V | ±0.986 V | ±0.983 V | | extracted |
 | Model against transistors | 16 inputs, same netlists, no mismatch | -1 to 0 codes | | | ±1 LSB | model, extracted |
 | Comparator offset before trim, sigma | 27 C, 1.2 V, 30 seeds | 1.79 mV | 1.73 mV | 1.86 mV | | extracted |
-| Offset after trim, held over 1.08 to 1.32 V and -10 to 70 C | word found at 27 C, 1.2 V | -0.68 to +0.33 mV | -0.63 to +0.28 mV | -0.73 to +0.53 mV | ±1.5 mV | extracted |
+| Offset after trim, held over 1.08 to 1.32 V and -10 to 70 C | word found at 27 C, 1.2 V; range of the 30 simulated parts | -0.68 to +0.33 mV | -0.63 to +0.28 mV | -0.73 to +0.53 mV | ±1.5 mV | extracted |
 | Trimmed offset change over common mode 0.5 to 0 V | corner's own supply and temperature | 0.125 mV | 0.125 mV | 0.125 mV | 1.0 mV (own) | extracted |
 | Trim step, mean of 30 seeds | 27 C, 1.2 V, words -32 to +31 | 0.40 mV | 0.395 mV | 0.40 mV | | extracted |
 | Trim step across the word's major carries | 0.5 V, corner's own supply and temperature | 0.35 to 0.45 mV | 0.31 to 0.44 mV | 0.37 to 0.48 mV | 0.05 mV min (own) | extracted |
